@@ -1,0 +1,47 @@
+# smidge8t build, run from the repository root
+
+JOBS ?= $(shell nproc)
+SIZED_BLOCKS := bitcell8t write_driver sense_amp row_decoder timer sleep_footer
+
+.PHONY: all sizes netlists benches test proof signoff check clean
+
+all: tables logic sizes netlists benches
+
+include gmid/tables.mk
+include syn/logic.mk
+
+# block sizes from the gm/ID tables
+sizes: tables
+	for block in $(SIZED_BLOCKS); do python3 -m sizing.$$block || exit 1; done
+
+netlists:
+	python3 blocks/make_top.py
+
+benches:
+	python3 -m benches.make_proof
+	python3 -m benches.make_benches
+
+test: all
+	python3 -m pytest -q tests
+
+# the main job: the proof bench at the typical corner
+proof: all
+	signoff sim signoff/smidge8t.toml proof --corner tt
+
+signoff: all
+	signoff run -j 6 signoff/smidge8t.toml
+
+# what CI runs: a clean build, committed netlists and benches reproduced, tests, sign-off.
+# At most six whole-macro runs go at once because each takes about 3 GB.
+check:
+	rm -rf build
+	$(MAKE) all
+	git diff --exit-code -- blocks benches
+	test -z "$$(git status --porcelain -- blocks benches)"
+	python3 -m pytest -q tests
+	signoff run -j 6 signoff/smidge8t.toml | tee build/signoff.log
+	cat signoff/pending
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+clean:
+	rm -rf build

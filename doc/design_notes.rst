@@ -1,0 +1,64 @@
+Design notes
+============
+
+Failures met while the macro was built, each with its cause and the fix.
+
+Precharge never turned on
+-------------------------
+
+The first whole-macro run read every bit as 0. The timer's ``timer_active`` stage gave ACTIVE with the wrong polarity, so the logic saw a wordline as still high and held both precharges off for the whole cycle. ACTIVE is now the NAND of the dummy wordline's LOW flag and a copy of it delayed by four inverters, so it is high from the dummy wordline's rise until it has been low for four gate delays. The same run then wrote and read 0x1234 and 0xBEEF at tt.
+
+Out of memory with parallel runs
+--------------------------------
+
+Five whole-macro simulations started at once were killed by the kernel. Each run of the macro takes about 3 GB, because every kit MOSFET is a subcircuit with its own model card copies. We run at most six at once (``signoff run -j 6``) and one at a time while designing.
+
+Footer sizing left the tables' range
+------------------------------------
+
+Once the bitcell's NMOS bodies moved from VVSS to VSS, the retention solve in ``sizing/sleep_footer.py`` asked the tables for a body bias up to VDD - 0.3 V, past their 0.8 V grid, and stopped. The solve now brackets VVSS up to 0.8 V and treats a clamp that cannot hold VVSS there as too weak. A width search by bisection replaced a linear scan that took a minute.
+
+Write driver weaker than the pass gate
+--------------------------------------
+
+Sized for timing alone, each device of the write driver's pull-down stack came out 0.43 um wide, so the stack was weaker than the cell's 0.69 um pass gate and the write bitline would have risen while the cell's pull-up fought it. ``sizing/write_driver.py`` now also holds the bitline under 160 mV against the pull-up's current at fs, which sets the stack at 1.07 um.
+
+Operating points that lost the pattern
+--------------------------------------
+
+With the stored pattern and the sense latches forced by ``.ic``, the read bench's operating point went into dynamic gmin stepping and had not converged after five minutes at tt, because a low node forced to 0 V sat below its pull-down's source at VVSS. Nodesets on both cell nodes converged at tt, but at ss, -40 C, the operating point fell onto the symmetric solution with every cell at its trip point (0.72 V on both nodes), and the read and hold benches failed. The benches that start awake (read, sleep, power) now skip the operating point and start the transient from the pattern and latch states by initial conditions (``uic``), with SLEEP low so that the footer is on. The benches that start from the sleeping macro at DC (proof run 2, hold) pin only the high node of each cell with ``.ic``. That node sits at VDD in the true solution, and the low node is left to settle on VVSS. The hold bench also counts the cells that do not hold their bit at DC and fails if there is one. Hold now gives VVSS at 240 mV and an SNM of 596 mV at ss (hold bench at ss, run hold_ss).
+
+Wake-to-read of the worst release
+---------------------------------
+
+The first version of ``proof.wake_read_ns`` moved each run's release to just after the previous edge, which left out t_WS. A release just too late for t_WS is served one period later, so the figure is now each run's wake-to-read less its lead before the serving edge, plus one period and t_WS.
+
+WAKE_DONE later than t_WS
+-------------------------
+
+In the first proof run at tt, WAKE_DONE rose 5.4 ns after SLEEP fell, so neither wake run was served at its edge (READY low, 23 wrong bits). The timer's sizing used a charge model, C times V over the average saturated current, which leaves out the input slope and read the long-channel stages about 2.3 times too fast. CLKD was late for the same reason (1.07 ns after CLK at tt against 0.9 ns budgeted at ss). The model is now scaled at each corner by the ratio of the gate-delay table's unit inverter to the same model of it, and the wake chain has its own stage (``timer_wake``) sized so that WAKE_DONE comes 3.0 ns after SLEEP at the slowest corner. At tt, WAKE_DONE now rises 2.5 ns after SLEEP, where the array is ready after 1.0 ns, and CLKD follows CLK by 0.64 ns (scratch wake and write runs at tt).
+
+Undriven write bitline drooped
+------------------------------
+
+The write driver pulled one write bitline low and left the other floating at the precharge level. When a write flipped a cell, the cell's pull-down drew the floating bitline down through the pass gate, to 1.19 V at tt, far past the 150 mV that the O2 check allows (16 order errors, one a column). The driver now has a data pull-up PMOS on each write bitline, on when its side is to be high, sized to carry the flipping cell's current within 100 mV at every corner. The droop at tt is now 52 mV.
+
+Precharge skipped between reads at ss
+-------------------------------------
+
+At ss, -40 C, RWL_ACTIVE fell 4.2 ns after the dummy read wordline, so PRE_N never went low between two back-to-back reads and the second read started from a bitline left at 1.33 V. The wordline-low detector in the timer tripped at 0.45 V, which took a 16 um low-threshold NMOS against a weak PMOS with L = 1 um, and that PMOS was slow to charge the NMOS's drain. The detector now trips at 0.55 V, with a 2.4 um NMOS against a PMOS with L = 0.5 um. The margin to the 0.1 V that the O1 check asks of the real wordlines is covered by the four inverters and the NAND behind the detector, and the proof checks it at every corner.
+
+Proof samples after the end of the run
+--------------------------------------
+
+The proof sampled the last word 4 ns after the transient stopped, and sixteen measurements failed. The bench now runs one more clock period at the end.
+
+Sense amplifier kickback and offset
+-----------------------------------
+
+The sense amplifier's block testbench (``benches/blocks/sense_amp.sp``, sixteen amplifiers on one VREF through 1 kOhm and the macro's MIM capacitor) shows three misses against the plan's budgets, none of them a row of the specification. The kick on VREF peaks at 59 mV at tt, 45 mV at ss and 73 mV at ff, against 30 mV. The same kick pulls the floating RBL further than VREF, so RBL must sit 50 to 64 mV above VREF to read a 1, which leaves a read-1 margin of 72 mV for the worst of 90 mismatch samples at tt. The total 1-sigma offset is 17 mV, of which the input pair gives 9.9 mV as sized and the cross-coupled NMOS 10.3 mV. A larger MIM capacitor on VREF (about twice the 20 um by 20 um now) would bring the kick under budget. In the whole macro the timer fires SE after the read bitline has swung well past the threshold, so the read margin at tt is 217 to 235 mV over ten mismatch samples.
+
+Sleep bench too slow when cold
+------------------------------
+
+The first sleep bench started awake, put the macro to sleep with one edge and ran 200 us of retention with the clock stopped. At ff it finished in about 2 minutes, but at tt, ss and fs ngspice had not finished after 15 minutes, and VVSS would in any case take milliseconds to reach the clamp's level when cold. The bench now starts from the DC solution of the sleeping macro (high cell nodes pinned as in the hold bench, sense latches set), gives two edges with SLEEP high so that every register settles, and averages the current over 80 ns with the clock stopped. It then wakes the macro for the awake idle current. Without the latch settings, the operating point left the sixteen SR latches balanced at their trip points, and the bench read 491 uA at tt. The sleep current is now 11.4 uA at ff (11.2 uA from the 200 us run) and 35 nA at tt, each run taking about 2 minutes.

@@ -1,0 +1,17 @@
+# Control logic netlists, run from the repository root
+
+LOGIC_BUILD := build/logic
+LOGIC_NETLIST := $(LOGIC_BUILD)/smidge8t_ctrl.v
+LOGIC_SPICE := $(LOGIC_BUILD)/smidge8t_ctrl.spice
+
+.PHONY: logic
+
+logic: $(LOGIC_NETLIST) $(LOGIC_SPICE)
+
+# Yosys's abc pass hangs with a long TMPDIR, so we point it at /tmp.
+$(LOGIC_NETLIST): rtl/smidge8t_ctrl.sv syn/synth.tcl
+	mkdir -p $(LOGIC_BUILD)
+	TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/synth.log -c syn/synth.tcl
+
+$(LOGIC_SPICE): $(LOGIC_NETLIST) syn/netlist_spice.py
+	python3 syn/netlist_spice.py $(LOGIC_NETLIST) -o $@
