@@ -92,4 +92,4 @@ Synchronous inputs are set up before the rising edge. SLEEP's fall has a mandato
 
 ## CI time
 
-CI builds the tables, the logic netlist and the sizes (about 2 minutes on 8 cores), runs the Python tests (about 1 minute) and then `signoff run -j 6`. At most six simulations run at once, because every whole-macro run holds about 3 GB. The proof bench is the longest run. At tt on its own it took 1284 CPU seconds (21.4 minutes), and in the sign-off run it took 16,716 time points and 73,187 iterations. The five proof runs share the machine for about 24 minutes, and the reads (52 runs of about 2 minutes), holds (100 runs of about 1.5 minutes), sleep (5 runs of about 2 minutes) and power (1 run) fill the other slots. The sign-off run of 2026-12-25 took 68.6 minutes, of which about 15 were the old sleep bench running out of time at three corners. The revised sleep bench and a coarser hold sweep bring the estimate to about 55 minutes for `.ci/run`. That is over the 30 minutes that CI aims at and within its 120-minute limit. The hold bench's twenty mismatch samples at five corners are the largest share after the proof.
+CI builds the tables, the logic netlist and the sizes (about 2 minutes on 8 cores), runs the Python tests (about 1 minute) and then `signoff run -j 6`. At most six simulations run at once, because every whole-macro run holds about 3 GB. The proof bench is the longest run. At tt on its own it took 1284 CPU seconds (21.4 minutes), and in the sign-off run it took 16,716 time points and 73,187 iterations. The five proof runs share the machine for about 24 minutes, and the reads (52 runs of about 2 minutes), holds (100 runs of about 1.5 minutes), sleep (5 runs of about 2 minutes) and power (1 run) fill the other slots. The sign-off run of 2026-12-25 took 68.6 minutes, of which about 15 were the old sleep bench running out of time at three corners. The first `.ci/run` on a clean clone, with the revised sleep bench, took 77.5 minutes in all and ended SIGNOFF OPEN, because the hold runs at fs took about 3 minutes each. That is over the 30 minutes that CI aims at and within its 120-minute limit. The hold bench's twenty mismatch samples at five corners are the largest share after the proof.
