@@ -1,8 +1,8 @@
 * 8T bitcell: 6T write core and a two-device read port
 .subckt bitcell_half OUT IN BL WWL VDD VVSS VSS
-XPU OUT IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weakest legal pull-up, the pass gate must overpower it
-XPD OUT IN VVSS VSS sky130_fd_pr__nfet_01v8 W=0.69 L=0.15 nf=1 ad=0.2001 as=0.2001 pd=1.96 ps=1.96 $ no read current flows here, so hold alone sets it
-XPG BL WWL OUT VSS sky130_fd_pr__nfet_01v8 W=0.69 L=0.15 nf=1 ad=0.2001 as=0.2001 pd=1.96 ps=1.96 $ write ratio against the pull-up at fs
+XPU OUT IN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weakest legal pull-up, hvt leaks 153x less at ff
+XPD OUT IN VVSS VSS sky130_fd_pr__nfet_01v8 W=0.51 L=0.15 nf=1 ad=0.1479 as=0.1479 pd=1.6 ps=1.6 $ hold only, no read current flows here
+XPG BL WWL OUT VSS sky130_fd_pr__nfet_01v8 W=0.51 L=0.15 nf=1 ad=0.1479 as=0.1479 pd=1.6 ps=1.6 $ 2x the pull-up's 52 uA at fs
 .ends bitcell_half
 
 .subckt bitcell8t WWL RWL WBL WBLB RBL VDD VVSS VSS
@@ -10,6 +10,6 @@ XLEFT Q QB WBL WWL VDD VVSS VSS bitcell_half
 XRIGHT QB Q WBLB WWL VDD VVSS VSS bitcell_half
 
 * read port
-XRA RBL RWL STACK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ read current for the bitline swing at ss
-XRD STACK QB VVSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same width as RA, one stack
+XRA RBL RWL STACK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 15.5 uA into 18.5 fF of RBL at ss
+XRD STACK QB VVSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as RA, one stack
 .ends bitcell8t

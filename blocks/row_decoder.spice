@@ -1,41 +1,41 @@
 * Static NAND row decoder with read and write wordline drivers and a dummy row
 .subckt decoder_inv A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ address buffer, fan-out of about 4
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ address buffer, two NAND2 inputs
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.21 L=0.15 nf=1 ad=0.3509 as=0.3509 pd=3 ps=3 $ twice the NMOS, 1.43x for the pfet_01v8 drive at ss
 .ends decoder_inv
 
 .subckt decoder_nand2 A B Y VDD VSS
-XNA Y A MID VSS sky130_fd_pr__nfet_01v8 W=0.73 L=0.15 nf=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 $ stack of two, twice the inverter NMOS
-XNB MID B VSS VSS sky130_fd_pr__nfet_01v8 W=0.73 L=0.15 nf=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 $ same as XNA
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.73 L=0.15 nf=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 $ inverter PMOS, one device pulls up
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 W=0.73 L=0.15 nf=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 $ same as XPA
+XNA Y A MID VSS sky130_fd_pr__nfet_01v8 W=0.58 L=0.15 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 $ stack of two into the line driver
+XNB MID B VSS VSS sky130_fd_pr__nfet_01v8 W=0.58 L=0.15 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 $ same as XNA
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.83 L=0.15 nf=1 ad=0.2407 as=0.2407 pd=2.24 ps=2.24 $ one device pulls up, 1.43x for the pfet_01v8 drive at ss
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.83 L=0.15 nf=1 ad=0.2407 as=0.2407 pd=2.24 ps=2.24 $ same as XPA
 .ends decoder_nand2
 
 * predecode line driver, eight NAND3 inputs and a decoder-high wire
 .subckt decoder_line A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=1.46 L=0.15 nf=1 ad=0.4234 as=0.4234 pd=3.5 ps=3.5 $ drives eight NAND3 gates and wire
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=2.92 L=0.15 nf=1 ad=0.8468 as=0.8468 pd=6.42 ps=6.42 $ twice the NMOS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=1.15 L=0.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ eight NAND3 inputs at a fan-out of 4
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=3.29 L=0.15 nf=1 ad=0.9541 as=0.9541 pd=7.16 ps=7.16 $ twice the NMOS, 1.43x for the pfet_01v8 drive at ss
 .ends decoder_line
 
 * row gate, enable on the device next to the output because it arrives last
 .subckt decoder_nand3 PB PA EN Y VDD VSS
-XNE Y EN M1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of three, three times a unit NMOS
+XNE Y EN M1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of three into the driver
 XNA M1 PA M2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as XNE
 XNB M2 PB VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as XNE
-XPE Y EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit PMOS, only the fall is timed
-XPA Y PA VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as XPE
-XPB Y PB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as XPE
+XPE Y EN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one device pulls up, only the fall is timed
+XPA Y PA VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as XPE
+XPB Y PB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as XPE
 .ends decoder_nand3
 
 * wordline drivers on VDD and VSS, so a wordline stays at VSS below VVSS in sleep
 .subckt decoder_rwl A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fall after the read, half the PMOS
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.72 L=0.15 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ sixteen RA gates and the wire within the RWL budget at ss
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the PMOS's drive
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.02 L=0.15 nf=1 ad=0.2958 as=0.2958 pd=2.62 ps=2.62 $ sixteen RA gates and wire in 0.3 ns at ss, off in sleep
 .ends decoder_rwl
 
 .subckt decoder_wwl A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.69 L=0.15 nf=1 ad=0.2001 as=0.2001 pd=1.96 ps=1.96 $ WWL must fall fast before WEN and the precharge return
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=1.38 L=0.15 nf=1 ad=0.4002 as=0.4002 pd=3.34 ps=3.34 $ thirty-two pass gates and the wire
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.57 L=0.15 nf=1 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 $ half the PMOS's drive
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.61 L=0.15 nf=1 ad=0.4669 as=0.4669 pd=3.8 ps=3.8 $ thirty-two pass gates and wire in 0.3 ns at ss, off in sleep
 .ends decoder_wwl
 
 * one row, read and write wordlines from the shared predecode
@@ -49,8 +49,8 @@ XWD WWLB WWL VDD VSS decoder_wwl
 * dummy loads, the gates of one wordline's cells
 .subckt decoder_dummy_load RWL WWL VSS
 XRA VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the bitcell's RA
-XPGL VSS WWL VSS VSS sky130_fd_pr__nfet_01v8 W=0.69 L=0.15 nf=1 ad=0.2001 as=0.2001 pd=1.96 ps=1.96 $ copy of the bitcell's PG
-XPGR VSS WWL VSS VSS sky130_fd_pr__nfet_01v8 W=0.69 L=0.15 nf=1 ad=0.2001 as=0.2001 pd=1.96 ps=1.96 $ copy of the bitcell's PG
+XPGL VSS WWL VSS VSS sky130_fd_pr__nfet_01v8 W=0.51 L=0.15 nf=1 ad=0.1479 as=0.1479 pd=1.6 ps=1.6 $ copy of the bitcell's PG
+XPGR VSS WWL VSS VSS sky130_fd_pr__nfet_01v8 W=0.51 L=0.15 nf=1 ad=0.1479 as=0.1479 pd=1.6 ps=1.6 $ copy of the bitcell's PG
 .ends decoder_dummy_load
 
 .subckt row_decoder ADDR_0 ADDR_1 ADDR_2 ADDR_3 RDEN WREN

@@ -1,41 +1,41 @@
 * Self-timing chains: CLKD, sense enable, wordline-active flags and WAKE_DONE
 .subckt timer_inv A Y VDD VSS
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit inverter of the gate-delay table
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ unit inverter of the gate-delay table
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ unit inverter of the gate-delay table, hvt
 .ends timer_inv
 
 .subckt timer_slow A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.72 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, few stages for a long delay
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.72 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.67 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two stages put CLKD 0.9 ns behind CLK at ss
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.67 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS, long channel leaks little off
 .ends timer_slow
 
 .subckt timer_wake A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.72 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ eight stages outlast footer turn-on, VVSS discharge and precharge
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.72 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.68 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ eight stages, WAKE_DONE 1.7 ns (ff) to 3.0 ns after SLEEP
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.68 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS, long channel leaks little off
 .ends timer_wake
 
 .subckt timer_sense A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ length sets the bitline swing time before SE
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ chain covers the bitline swing at every corner
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS, hvt
 .ends timer_sense
 
 .subckt timer_buf A Y VDD VSS
-XN1 MID A VSS VSS sky130_fd_pr__nfet_01v8 W=1.05 L=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ first stage of a taper of four
-XP1 MID A VDD VDD sky130_fd_pr__pfet_01v8 W=2.1 L=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ twice the NMOS
-XN2 Y MID VSS VSS sky130_fd_pr__nfet_01v8 W=4.18 L=0.15 nf=1 ad=1.2122 as=1.2122 pd=8.94 ps=8.94 $ drives sixteen sense amplifiers or the logic
-XP2 Y MID VDD VDD sky130_fd_pr__pfet_01v8 W=8.36 L=0.15 nf=1 ad=2.4244 as=2.4244 pd=17.3 ps=17.3 $ twice the NMOS
+XN1 MID A VSS VSS sky130_fd_pr__nfet_01v8 W=1.06 L=0.15 nf=1 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 $ first stage of a taper of 4
+XP1 MID A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2.12 L=0.15 nf=1 ad=0.6148 as=0.6148 pd=4.82 ps=4.82 $ twice the NMOS, hvt
+XN2 Y MID VSS VSS sky130_fd_pr__nfet_01v8 W=4.21 L=0.15 nf=1 ad=1.2209 as=1.2209 pd=9 ps=9 $ sixteen SE inputs and wire
+XP2 Y MID VDD VDD sky130_fd_pr__pfet_01v8_hvt W=8.42 L=0.15 nf=1 ad=2.4418 as=2.4418 pd=17.42 ps=17.42 $ twice the NMOS, hvt, off in sleep
 .ends timer_buf
 
 .subckt timer_nand2 A B Y VDD VSS
 XNA Y A MID VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of two, twice the unit NMOS
 XNB MID B VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as XNA
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ unit PMOS
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ unit PMOS
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ unit PMOS, hvt
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ unit PMOS, hvt
 .ends timer_nand2
 
 * low-threshold detector, output low once the dummy wordline is above about 0.3 V
 .subckt timer_detect A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.37 L=0.15 nf=1 ad=0.6873 as=0.6873 pd=5.32 ps=5.32 $ low-threshold device, strong against the PMOS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.37 L=0.15 nf=1 ad=0.6873 as=0.6873 pd=5.32 ps=5.32 $ trips near 0.55 V against the weak PMOS
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak long PMOS pulls the trip point down
 .ends timer_detect
 

@@ -36,13 +36,17 @@ MAX_STEP = 2e-12
 class Gate:
     name: str
     inputs: int
+    pfet: str = "pfet_01v8"
 
     @property
     def nfet_width(self):
         return UNIT_NFET * self.inputs
 
 
-GATES = {"inv": Gate("inv", 1), "nand2": Gate("nand2", 2), "nand3": Gate("nand3", 3)}
+# The _hvt gates have the same widths on the high-threshold PMOS, which leaks far less when off.
+GATES = {"inv": Gate("inv", 1), "nand2": Gate("nand2", 2), "nand3": Gate("nand3", 3),
+         "inv_hvt": Gate("inv_hvt", 1, "pfet_01v8_hvt"), "nand2_hvt": Gate("nand2_hvt", 2, "pfet_01v8_hvt"),
+         "nand3_hvt": Gate("nand3_hvt", 3, "pfet_01v8_hvt")}
 
 
 def gate(name):
@@ -55,7 +59,7 @@ def gate(name):
 def subcircuit(cell):
     """NAND of cell.inputs inputs (an inverter for one) with input a next to ground."""
     nfet = kit.device("nfet_01v8")
-    pfet = kit.device("pfet_01v8")
+    pfet = kit.device(cell.pfet)
     pins = [chr(ord("a") + k) for k in range(cell.inputs)]
     lines = [f".subckt {cell.name} y {' '.join(pins)} vdd vss"]
     for k, pin in enumerate(pins):
@@ -155,7 +159,7 @@ def characterize(corner_name, kit_name=None, out=DEFAULT_ROOT, keep=False):
         rise = [values[measure_names(cell, fanout)[0]] for fanout in FANOUTS]
         fall = [values[measure_names(cell, fanout)[1]] for fanout in FANOUTS]
         gates[cell.name] = {"inputs": cell.inputs, "nfet_width": cell.nfet_width, "pfet_width": UNIT_PFET,
-                            "length": LENGTH, "rise": rise, "fall": fall}
+                            "pfet": cell.pfet, "length": LENGTH, "rise": rise, "fall": fall}
     record = {"format": FORMAT, "kit": kit_name, "corner": corner.name, "section": corner.section,
               "temperature": corner.temperature, "vdd": corner.vdd, "fanout": list(FANOUTS),
               "stages": STAGES, "measured_stage": MEASURED, "gates": gates}

@@ -51,6 +51,7 @@ DEVICES = {
     "nfet_01v8": Device("nfet_01v8", "n"),
     "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n"),
     "pfet_01v8": Device("pfet_01v8", "p"),
+    "pfet_01v8_hvt": Device("pfet_01v8_hvt", "p"),
 }
 
 WIDTHS = {"bitcell": 0.42, "periphery": 2.0}

@@ -7,6 +7,7 @@ from pathlib import Path
 DIFFUSION_LENGTH = 0.29
 
 SIZE_KEYS = ("W", "L", "nf", "ad", "as", "pd", "ps")
+MODEL_PREFIX = "sky130_fd_pr__"
 
 
 class NetlistError(RuntimeError):
@@ -39,22 +40,44 @@ def size_fields(width, length, fingers=1):
     }
 
 
-def rewrite_line(line, fields):
+def rewrite_model(body, model):
+    """Puts a kit MOSFET model in place of the one on an instance line (X D G S B MODEL ...)."""
+    words = body.split(" ")
+    if len(words) < 6 or not words[5].startswith(MODEL_PREFIX):
+        raise NetlistError(f"device line has no kit model in its sixth field: {body.strip()}")
+    if not model.startswith(MODEL_PREFIX):
+        model = MODEL_PREFIX + model
+    words[5] = model
+    return " ".join(words)
+
+
+def rewrite_line(line, fields, model=None, reason=None):
     body, dollar, comment = line.partition(" $ ")
     for key, value in fields.items():
         pattern = re.compile(rf"(\s){re.escape(key)}=\S+", re.IGNORECASE)
         if not pattern.search(body):
             raise NetlistError(f"device line has no {key}=: {line.strip()}")
         body = pattern.sub(lambda match: f"{match.group(1)}{key}={value}", body, count=1)
+    if model is not None:
+        body = rewrite_model(body, model)
+    if reason is not None:
+        dollar, comment = " $ ", reason
     return body + dollar + comment
 
 
-def set_sizes(path, sizes):
+def set_sizes(path, sizes, models=None, reasons=None):
     """Rewrite W, L, nf and the junction sizes of each named device.
 
     sizes maps a device, as SUBCKT/NAME (decoder_inv/XN) or a bare NAME, to
     (W, L) or (W, L, nf). Every key must match exactly one device line.
+    models and reasons, keyed the same way, replace the device's model and
+    its comment.
     """
+    models = models or {}
+    reasons = reasons or {}
+    unknown = (set(models) | set(reasons)) - set(sizes)
+    if unknown:
+        raise NetlistError(f"{path}: models or reasons for devices without a size: {sorted(unknown)}")
     path = Path(path)
     original = path.read_text()
     lines = original.splitlines(keepends=True)
@@ -79,7 +102,8 @@ def set_sizes(path, sizes):
         if width <= 0 or length <= 0:
             raise NetlistError(f"{key}: non-positive size {size}")
         newline = "\n" if line.endswith("\n") else ""
-        lines[index] = rewrite_line(line.rstrip("\n"), size_fields(width, length, fingers)) + newline
+        lines[index] = rewrite_line(line.rstrip("\n"), size_fields(width, length, fingers),
+                                    models.get(key), reasons.get(key)) + newline
         found[key] += 1
 
     wrong = {name: count for name, count in found.items() if count != 1}

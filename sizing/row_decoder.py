@@ -1,7 +1,7 @@
 """Sizes the row decoder and the wordline drivers from the wordline loads."""
 
 from sizing.bitcell8t import sizes as bitcell_sizes
-from sizing.common import LMIN, NFET, PFET, WMIN, current_density, drain_cap, gate_cap, apply, snap, supply
+from sizing.common import LMIN, NFET, PFET_HVT, current_density, gate_cap, apply, hvt_ratio, snap, supply
 
 
 COLUMNS = 16
@@ -15,12 +15,17 @@ def wordline_load(device_width, per_cell):
     return COLUMNS * per_cell * gate_cap(NFET, "ss", device_width, width="bitcell") + WORDLINE_WIRE
 
 
+# Every decoder PMOS is the high-threshold device, because in sleep each gate holds a
+# fixed level and one of its devices is off with the whole supply across it.
+DEVICE_P = PFET_HVT
+
+
 def driver(load):
-    """PMOS for the rise; NMOS half of it, the fall ends the access and is not on the path."""
+    """PMOS for the rise; NMOS half of the same drive, the fall ends the access and is not on the path."""
     vdd = supply("ss")
     needed = load * vdd / 2 / DRIVER_TIME
-    pmos = snap(needed / current_density(PFET, "ss", vdd, vdd / 2))
-    return pmos, snap(pmos / 2)
+    pmos = snap(needed / current_density(DEVICE_P, "ss", vdd, vdd / 2))
+    return pmos, snap(pmos / hvt_ratio() / 2)
 
 
 def sizes():
@@ -31,46 +36,49 @@ def sizes():
     wwl_p, wwl_n = driver(wordline_load(pass_device, 2))
 
     # the NAND3 drives one driver at a fan-out of four, NMOS three times a unit for the stack
-    unit_cap = gate_cap(NFET, "ss", 1.0) + gate_cap(PFET, "ss", 2.0)
-    driver_cap = max(gate_cap(PFET, "ss", rwl_p) + gate_cap(NFET, "ss", rwl_n),
-                     gate_cap(PFET, "ss", wwl_p) + gate_cap(NFET, "ss", wwl_n))
+    scale = hvt_ratio()
+    unit_cap = gate_cap(NFET, "ss", 1.0) + gate_cap(DEVICE_P, "ss", 2.0 * scale)
+    driver_cap = max(gate_cap(DEVICE_P, "ss", rwl_p) + gate_cap(NFET, "ss", rwl_n),
+                     gate_cap(DEVICE_P, "ss", wwl_p) + gate_cap(NFET, "ss", wwl_n))
     nand_unit = snap(driver_cap / unit_cap / FANOUT)
     nand_n = snap(3 * nand_unit)
     nand_p = snap(2 * nand_unit)
 
     # a predecode line feeds eight NAND3 inputs
-    line_load = 8 * (gate_cap(NFET, "ss", nand_n) + gate_cap(PFET, "ss", nand_p))
+    line_load = 8 * (gate_cap(NFET, "ss", nand_n) + gate_cap(DEVICE_P, "ss", nand_p))
     line_n = snap(line_load / unit_cap / FANOUT)
-    line_p = snap(2 * line_n)
+    line_p = snap(2 * line_n * scale)
 
     # the NAND2 drives the line driver, its NMOS doubled for the stack
-    line_cap = gate_cap(NFET, "ss", line_n) + gate_cap(PFET, "ss", line_p)
+    line_cap = gate_cap(NFET, "ss", line_n) + gate_cap(DEVICE_P, "ss", line_p)
     nand2_n = snap(2 * line_cap / unit_cap / FANOUT)
-    nand2_p = nand2_n
+    nand2_p = snap(nand2_n * scale)
 
     # each address buffer feeds two NAND2 inputs
-    address_load = 2 * (gate_cap(NFET, "ss", nand2_n) + gate_cap(PFET, "ss", nand2_p))
+    address_load = 2 * (gate_cap(NFET, "ss", nand2_n) + gate_cap(DEVICE_P, "ss", nand2_p))
     inverter_n = snap(address_load / unit_cap / FANOUT)
+    inverter_p = snap(2 * inverter_n * scale)
+    match = f"{scale:.2f}x for the pfet_01v8 drive at ss"
 
     return {
         "decoder_inv/XN": ((inverter_n, LMIN), "address buffer, two NAND2 inputs"),
-        "decoder_inv/XP": ((snap(2 * inverter_n), LMIN), "twice the NMOS"),
+        "decoder_inv/XP": ((inverter_p, LMIN), f"twice the NMOS, {match}", DEVICE_P),
         "decoder_nand2/XNA": ((nand2_n, LMIN), "stack of two into the line driver"),
         "decoder_nand2/XNB": ((nand2_n, LMIN), "same as XNA"),
-        "decoder_nand2/XPA": ((nand2_p, LMIN), "one device pulls up"),
-        "decoder_nand2/XPB": ((nand2_p, LMIN), "same as XPA"),
+        "decoder_nand2/XPA": ((nand2_p, LMIN), f"one device pulls up, {match}", DEVICE_P),
+        "decoder_nand2/XPB": ((nand2_p, LMIN), "same as XPA", DEVICE_P),
         "decoder_line/XN": ((line_n, LMIN), f"eight NAND3 inputs at a fan-out of {FANOUT:g}"),
-        "decoder_line/XP": ((line_p, LMIN), "twice the NMOS"),
+        "decoder_line/XP": ((line_p, LMIN), f"twice the NMOS, {match}", DEVICE_P),
         "decoder_nand3/XNE": ((nand_n, LMIN), "stack of three into the driver"),
         "decoder_nand3/XNA": ((nand_n, LMIN), "same as XNE"),
         "decoder_nand3/XNB": ((nand_n, LMIN), "same as XNE"),
-        "decoder_nand3/XPE": ((nand_p, LMIN), "one device pulls up"),
-        "decoder_nand3/XPA": ((nand_p, LMIN), "same as XPE"),
-        "decoder_nand3/XPB": ((nand_p, LMIN), "same as XPE"),
-        "decoder_rwl/XN": ((rwl_n, LMIN), "half the PMOS"),
-        "decoder_rwl/XP": ((rwl_p, LMIN), "sixteen RA gates and wire in 0.3 ns at ss"),
-        "decoder_wwl/XN": ((wwl_n, LMIN), "half the PMOS"),
-        "decoder_wwl/XP": ((wwl_p, LMIN), "thirty-two pass gates and wire in 0.3 ns at ss"),
+        "decoder_nand3/XPE": ((nand_p, LMIN), "one device pulls up, only the fall is timed", DEVICE_P),
+        "decoder_nand3/XPA": ((nand_p, LMIN), "same as XPE", DEVICE_P),
+        "decoder_nand3/XPB": ((nand_p, LMIN), "same as XPE", DEVICE_P),
+        "decoder_rwl/XN": ((rwl_n, LMIN), "half the PMOS's drive"),
+        "decoder_rwl/XP": ((rwl_p, LMIN), "sixteen RA gates and wire in 0.3 ns at ss, off in sleep", DEVICE_P),
+        "decoder_wwl/XN": ((wwl_n, LMIN), "half the PMOS's drive"),
+        "decoder_wwl/XP": ((wwl_p, LMIN), "thirty-two pass gates and wire in 0.3 ns at ss, off in sleep", DEVICE_P),
         "decoder_dummy_load/XRA": ((read_device, LMIN), "copy of the bitcell's RA"),
         "decoder_dummy_load/XPGL": ((pass_device, LMIN), "copy of the bitcell's PG"),
         "decoder_dummy_load/XPGR": ((pass_device, LMIN), "copy of the bitcell's PG"),

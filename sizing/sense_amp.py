@@ -8,7 +8,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from gmid import delay, kit
-from sizing.common import GRID, LMIN, NFET, PFET, WMIN, apply, snap, table
+from sizing.common import GRID, LMIN, NFET, PFET, PFET_HVT, WMIN, apply, snap, table
 
 
 # read bitline
@@ -33,6 +33,13 @@ SE_BUDGET = 3e-15
 # D pin of sky130_fd_sc_hd__dfxtp_1 (largest of the kit's Liberty corners) and 10 fF of wire
 Q_LOAD = 1.68e-15 + 10e-15
 FANOUT = 4.0
+# The SR latch and the buffer hold Q through sleep with one PMOS of each gate off, so they take
+# the high-threshold PMOS and the gate-delay table's _hvt cells. The StrongARM's PMOS stay
+# pfet_01v8, because in sleep SE is low and every one of them is either on or has its drain
+# and source at VDD, and the precharge's RBL floats up to VDD once PRE_N turns it off.
+LOGIC_P = PFET_HVT
+NAND = "nand2_hvt"
+INVERTER = "inv_hvt"
 
 
 def supply(corner):
@@ -219,7 +226,7 @@ def unit_widths(gate):
 
 
 def input_cap(corner, widths):
-    return gate_cap(NFET, corner, widths[0]) + gate_cap(PFET, corner, widths[1])
+    return gate_cap(NFET, corner, widths[0]) + gate_cap(LOGIC_P, corner, widths[1])
 
 
 def scaled(gate, scale):
@@ -235,8 +242,8 @@ def output_stages():
     cells, so the table gives their delays.
     """
     corner = "ss"
-    buffer = scaled("inv", Q_LOAD / FANOUT / input_cap(corner, unit_widths("inv")))
-    nand = scaled("nand2", input_cap(corner, buffer) / (FANOUT - 1) / input_cap(corner, unit_widths("nand2")))
+    buffer = scaled(INVERTER, Q_LOAD / FANOUT / input_cap(corner, unit_widths(INVERTER)))
+    nand = scaled(NAND, input_cap(corner, buffer) / (FANOUT - 1) / input_cap(corner, unit_widths(NAND)))
     return nand, buffer
 
 
@@ -250,9 +257,9 @@ def output_delay(corner, nand, buffer):
     nand_input = input_cap(corner, nand)
     data_n = 1 + input_cap(corner, buffer) / nand_input
     q = Q_LOAD / input_cap(corner, buffer)
-    read1 = (gate_delay(corner, "nand2", 1, "rise") + gate_delay(corner, "nand2", data_n, "fall")
-             + gate_delay(corner, "inv", q, "rise"))
-    read0 = gate_delay(corner, "nand2", data_n, "rise") + gate_delay(corner, "inv", q, "fall")
+    read1 = (gate_delay(corner, NAND, 1, "rise") + gate_delay(corner, NAND, data_n, "fall")
+             + gate_delay(corner, INVERTER, q, "rise"))
+    read0 = gate_delay(corner, NAND, data_n, "rise") + gate_delay(corner, INVERTER, q, "fall")
     return max(read1, read0)
 
 
@@ -297,15 +304,15 @@ def sizes():
         "sense_amp/XMRO_REF": ((reset, LMIN), "matches XMRO_RBL"),
         "sense_amp/XMRD_RBL": ((reset, LMIN), "as XMRO_RBL, on a smaller node"),
         "sense_amp/XMRD_REF": ((reset, LMIN), "matches XMRD_RBL"),
-        "sense_amp/XMSP_OUT": ((nand[1], LMIN), f"NAND at a fan-out of {FANOUT:g}"),
-        "sense_amp/XMSP_FB": ((nand[1], LMIN), "same as XMSP_OUT"),
+        "sense_amp/XMSP_OUT": ((nand[1], LMIN), f"NAND at a fan-out of {FANOUT:g}", LOGIC_P),
+        "sense_amp/XMSP_FB": ((nand[1], LMIN), "same as XMSP_OUT", LOGIC_P),
         "sense_amp/XMSN_FB": ((nand[0], LMIN), "stack of two"),
         "sense_amp/XMSN_OUT": ((nand[0], LMIN), "same as XMSN_FB"),
-        "sense_amp/XMRP_OUT": ((nand[1], LMIN), "same as the set NAND"),
-        "sense_amp/XMRP_FB": ((nand[1], LMIN), "same as the set NAND"),
+        "sense_amp/XMRP_OUT": ((nand[1], LMIN), "same as the set NAND", LOGIC_P),
+        "sense_amp/XMRP_FB": ((nand[1], LMIN), "same as the set NAND", LOGIC_P),
         "sense_amp/XMRN_FB": ((nand[0], LMIN), "same as the set NAND"),
         "sense_amp/XMRN_OUT": ((nand[0], LMIN), "same as the set NAND"),
-        "sense_amp/XMBP": ((buffer[1], LMIN), "twice the NMOS"),
+        "sense_amp/XMBP": ((buffer[1], LMIN), "twice the NMOS", LOGIC_P),
         "sense_amp/XMBN": ((buffer[0], LMIN), f"flop D pin and 10 fF, SE to Q {estimate[slowest] * 1e9:.2f} ns "
                                               f"estimated at {slowest}"),
     }

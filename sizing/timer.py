@@ -5,7 +5,8 @@ from scipy.optimize import brentq
 
 from gmid.delay import gate_delay
 from sizing.bitcell8t import read_stack
-from sizing.common import CORNERS, LMIN, NFET, PFET, WMIN, current_density, drain_cap, gate_cap, apply, snap, supply, table
+from sizing.common import (CORNERS, LMIN, NFET, NFET_LVT, PFET, PFET_HVT, WMIN, current_density, drain_cap, gate_cap,
+                           apply, snap, supply, table)
 
 
 UNIT_N, UNIT_P = 0.84, 1.68
@@ -25,49 +26,54 @@ TAPER = 4.0
 # the wordline-active detector trips near this level on the dummy wordline's fall
 DETECT_LEVEL = 0.55
 DETECT_P = (WMIN, 0.5)
+# The short-channel gates take the high-threshold PMOS and the gate-delay table's _hvt cells,
+# because each of them holds a fixed level in sleep with one device off. The long slow and
+# wake stages keep pfet_01v8, which leaks little at their length.
+FAST_P = PFET_HVT
+LONG_P = PFET
 
 
-def stage_delay(corner, length, n_width, p_width, extra=0.0):
+def stage_delay(corner, length, n_width, p_width, pfet=FAST_P):
     """Inverter driving a copy of itself: charge over the average of the two saturated currents.
 
     The charge model leaves out the input slope, so it is scaled by the ratio of the
     gate-delay table's unit inverter to the same model of it at that corner.
     """
-    vdd = supply(corner)
-    load = (gate_cap(NFET, corner, n_width, length) + gate_cap(PFET, corner, p_width, length)
-            + drain_cap(NFET, corner, n_width, length) + drain_cap(PFET, corner, p_width, length) + extra)
-    current = (current_density(NFET, corner, vdd, vdd / 2, length) * n_width
-               + current_density(PFET, corner, vdd, vdd / 2, length) * p_width) / 2
-    return load * vdd / 2 / current * slope_factor(corner)
+    return charge_delay(corner, length, n_width, p_width, pfet) * slope_factor(corner, pfet)
 
 
-def charge_delay(corner, length, n_width, p_width):
+def charge_delay(corner, length, n_width, p_width, pfet):
     vdd = supply(corner)
-    load = (gate_cap(NFET, corner, n_width, length) + gate_cap(PFET, corner, p_width, length)
-            + drain_cap(NFET, corner, n_width, length) + drain_cap(PFET, corner, p_width, length))
+    load = (gate_cap(NFET, corner, n_width, length) + gate_cap(pfet, corner, p_width, length)
+            + drain_cap(NFET, corner, n_width, length) + drain_cap(pfet, corner, p_width, length))
     current = (current_density(NFET, corner, vdd, vdd / 2, length) * n_width
-               + current_density(PFET, corner, vdd, vdd / 2, length) * p_width) / 2
+               + current_density(pfet, corner, vdd, vdd / 2, length) * p_width) / 2
     return load * vdd / 2 / current
 
 
-def slope_factor(corner):
-    return gate_delay(corner, "inv", 1) / charge_delay(corner, LMIN, UNIT_N, UNIT_P)
+def table_gate(name, pfet=FAST_P):
+    return name + "_hvt" if pfet == PFET_HVT else name
+
+
+def slope_factor(corner, pfet):
+    return gate_delay(corner, table_gate("inv", pfet), 1) / charge_delay(corner, LMIN, UNIT_N, UNIT_P, pfet)
 
 
 def buffer_delay(corner):
-    return 2 * gate_delay(corner, "inv", TAPER)
+    return 2 * gate_delay(corner, table_gate("inv"), TAPER)
 
 
 def slow_length():
     """Length of the slow stages that puts CLKD 0.9 ns behind CLK at ss."""
-    fixed = 2 * gate_delay("ss", "inv", 1) + buffer_delay("ss")
+    fixed = 2 * gate_delay("ss", table_gate("inv"), 1) + buffer_delay("ss")
     target = (CLKD_DELAY - fixed) / 2
-    return round(brentq(lambda length: stage_delay("ss", length, SLOW_N, SLOW_P) - target, LMIN, 2.0), 2)
+    return round(brentq(lambda length: stage_delay("ss", length, SLOW_N, SLOW_P, LONG_P) - target, LMIN, 2.0), 2)
 
 
 def wake_delay(corner, length):
-    fixed = gate_delay(corner, "inv", 1) + gate_delay(corner, "nand2", 1) + gate_delay(corner, "inv", 4)
-    return fixed + WAKE_STAGES * stage_delay(corner, length, SLOW_N, SLOW_P)
+    fixed = (gate_delay(corner, table_gate("inv"), 1) + gate_delay(corner, table_gate("nand2"), 1)
+             + gate_delay(corner, table_gate("inv"), 4))
+    return fixed + WAKE_STAGES * stage_delay(corner, length, SLOW_N, SLOW_P, LONG_P)
 
 
 def wake_length():
@@ -99,38 +105,39 @@ def detector_width():
     """lvt NMOS that balances the weak PMOS at the detect level, at tt."""
     vdd = supply("tt")
     pull_up = current_density(PFET, "tt", vdd - DETECT_LEVEL, vdd / 2, DETECT_P[1]) * DETECT_P[0]
-    per_um = float(table("nfet_01v8_lvt", "tt").lookup("ID_W", LMIN, DETECT_LEVEL, vdd / 2))
+    per_um = float(table(NFET_LVT, "tt").lookup("ID_W", LMIN, DETECT_LEVEL, vdd / 2))
     return snap(pull_up / per_um)
 
 
 def sizes():
     slow = slow_length()
     sense = sense_length()
-    buffer_n = snap(SE_LOAD / (gate_cap(NFET, "ss", 1.0) + gate_cap(PFET, "ss", 2.0)) / TAPER)
+    buffer_n = snap(SE_LOAD / (gate_cap(NFET, "ss", 1.0) + gate_cap(FAST_P, "ss", 2.0)) / TAPER)
     first_n = snap(buffer_n / TAPER)
     wake = wake_length()
     span = {corner: wake_delay(corner, wake) for corner in CORNERS}
     fastest = min(span, key=span.get)
+    long_reason = "long channel leaks little off"
     return {
         "timer_inv/XN": ((UNIT_N, LMIN), "unit inverter of the gate-delay table"),
-        "timer_inv/XP": ((UNIT_P, LMIN), "unit inverter of the gate-delay table"),
+        "timer_inv/XP": ((UNIT_P, LMIN), "unit inverter of the gate-delay table, hvt", FAST_P),
         "timer_slow/XN": ((SLOW_N, slow), "two stages put CLKD 0.9 ns behind CLK at ss"),
-        "timer_slow/XP": ((SLOW_P, slow), "twice the NMOS"),
+        "timer_slow/XP": ((SLOW_P, slow), f"twice the NMOS, {long_reason}", LONG_P),
         "timer_wake/XN": ((SLOW_N, wake), f"eight stages, WAKE_DONE {span[fastest] * 1e9:.1f} ns ({fastest}) "
                                           f"to {max(span.values()) * 1e9:.1f} ns after SLEEP"),
-        "timer_wake/XP": ((SLOW_P, wake), "twice the NMOS"),
+        "timer_wake/XP": ((SLOW_P, wake), f"twice the NMOS, {long_reason}", LONG_P),
         "timer_sense/XN": ((UNIT_N, sense), "chain covers the bitline swing at every corner"),
-        "timer_sense/XP": ((UNIT_P, sense), "twice the NMOS"),
+        "timer_sense/XP": ((UNIT_P, sense), "twice the NMOS, hvt", FAST_P),
         "timer_buf/XN1": ((first_n, LMIN), f"first stage of a taper of {TAPER:g}"),
-        "timer_buf/XP1": ((snap(2 * first_n), LMIN), "twice the NMOS"),
+        "timer_buf/XP1": ((snap(2 * first_n), LMIN), "twice the NMOS, hvt", FAST_P),
         "timer_buf/XN2": ((buffer_n, LMIN), "sixteen SE inputs and wire"),
-        "timer_buf/XP2": ((snap(2 * buffer_n), LMIN), "twice the NMOS"),
+        "timer_buf/XP2": ((snap(2 * buffer_n), LMIN), "twice the NMOS, hvt, off in sleep", FAST_P),
         "timer_nand2/XNA": ((2 * UNIT_N, LMIN), "stack of two, twice the unit NMOS"),
         "timer_nand2/XNB": ((2 * UNIT_N, LMIN), "same as XNA"),
-        "timer_nand2/XPA": ((UNIT_P, LMIN), "unit PMOS"),
-        "timer_nand2/XPB": ((UNIT_P, LMIN), "unit PMOS"),
+        "timer_nand2/XPA": ((UNIT_P, LMIN), "unit PMOS, hvt", FAST_P),
+        "timer_nand2/XPB": ((UNIT_P, LMIN), "unit PMOS, hvt", FAST_P),
         "timer_detect/XN": ((detector_width(), LMIN), f"trips near {DETECT_LEVEL:g} V against the weak PMOS"),
-        "timer_detect/XP": (DETECT_P, "weak long PMOS pulls the trip point down"),
+        "timer_detect/XP": (DETECT_P, "weak long PMOS pulls the trip point down", LONG_P),
     }
 
 

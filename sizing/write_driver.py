@@ -1,6 +1,7 @@
 """Sizes the write driver and the write-bitline precharge."""
 
-from sizing.common import CORNERS, LMIN, NFET, PFET, WMIN, current_density, drain_cap, apply, snap, supply
+from sizing.common import (CORNERS, LMIN, NFET, PFET, PFET_HVT, WMIN, current_density, drain_cap, apply, hvt_ratio,
+                           snap, supply)
 from sizing import bitcell8t
 
 
@@ -30,7 +31,7 @@ def pull_down():
 
 def hold_low():
     """Each of the two series devices drops half of HOLD_LOW under the pull-up's current."""
-    _, fight = bitcell8t.pass_gate(WMIN)
+    _, fight = bitcell8t.pass_gate(bitcell8t.PULL_UP_WIDTH)
     per_um = current_density(NFET, "fs", supply("fs"), HOLD_LOW / 2)
     return snap(fight / per_um), fight
 
@@ -69,7 +70,9 @@ def sizes():
         "write_driver/XPREL": ((restore, LMIN), f"{restore_current * 1e6:.0f} uA restores WBL in 1 ns at ss"),
         "write_driver/XPRER": ((restore, LMIN), "same as WBL"),
         "write_driver/XDINVN": ((WMIN, LMIN), "two pull-down gates"),
-        "write_driver/XDINVP": ((2 * WMIN, LMIN), "twice the NMOS"),
+        "write_driver/XDINVP": ((snap(2 * WMIN * hvt_ratio()), LMIN),
+                                f"twice the NMOS's pfet_01v8 drive, hvt because DIN holds one device off in sleep",
+                                PFET_HVT),
         "write_driver/XDL": ((drive, LMIN), reason),
         "write_driver/XEL": ((drive, LMIN), "in series with XDL"),
         "write_driver/XDR": ((drive, LMIN), "same as XDL"),

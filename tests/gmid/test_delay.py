@@ -69,3 +69,13 @@ def test_unknown_names():
         gate_delay("tt", "inv", 2, "both")
     with pytest.raises(ValueError, match="unknown corner"):
         gate_delay("typical", "inv", 2)
+
+
+@pytest.mark.parametrize("corner", ("ss", "ff"))
+@pytest.mark.parametrize("gate", ("inv", "nand2", "nand3"))
+def test_hvt_gates_rise_slower_and_fall_alike(corner, gate):
+    standard = gate_delay(corner, gate, FANOUT_SWEEP, "rise")
+    high = gate_delay(corner, gate + "_hvt", FANOUT_SWEEP, "rise")
+    assert np.all(high > 1.1 * standard)
+    falls = gate_delay(corner, gate + "_hvt", FANOUT_SWEEP, "fall") / gate_delay(corner, gate, FANOUT_SWEEP, "fall")
+    assert np.all(np.abs(falls - 1) < 0.25)

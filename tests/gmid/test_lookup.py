@@ -251,3 +251,26 @@ def test_table_records_its_kit_and_bins():
     table = lookup.load("nfet_01v8", "tt")
     assert table.kit == kit.default_kit()
     assert {0.18, 0.25, 0.5} <= set(table.meta["length_bins"])
+
+
+# every device at every corner, and the high-threshold PMOS against the kit notes' figures
+def test_every_device_has_tables_at_every_corner():
+    for device in kit.DEVICES:
+        for corner in kit.CORNERS:
+            for width in kit.WIDTHS:
+                table = lookup.load(device, corner, width)
+                assert (table.device, table.corner, table.width) == (device, corner, width)
+
+
+def test_hvt_pfet_leaks_far_less_and_drives_a_third_less():
+    # Off channel current at |VDS| = 1.98 V, ff and 100 C: 50 to 130 nA/um for pfet_01v8 and
+    # under 1 nA/um for the hvt device, whose table holds the channel alone, without the junction.
+    standard = lookup.load("pfet_01v8", "ff").lookup("ID_W", 0.15, 0.0, 1.98)
+    high = lookup.load("pfet_01v8_hvt", "ff").lookup("ID_W", 0.15, 0.0, 1.98)
+    assert 50e-9 < standard < 250e-9
+    assert high < 1e-9
+    assert standard / high > 100
+    # on current at |VGS| = |VDS| = 1.62 V, ss and -40 C: about 88 and 58 uA/um
+    standard = lookup.load("pfet_01v8", "ss").lookup("ID_W", 0.15, 1.62, 1.62)
+    high = lookup.load("pfet_01v8_hvt", "ss").lookup("ID_W", 0.15, 1.62, 1.62)
+    assert 1.2 < standard / high < 2.0
