@@ -3,12 +3,13 @@
 JOBS ?= $(shell nproc)
 SIZED_BLOCKS := bitcell8t write_driver sense_amp row_decoder timer sleep_footer
 
-.PHONY: all sizes netlists benches test proof signoff check clean
+.PHONY: all sizes netlists benches test proof signoff sleep-by-block crossings release-sweep check clean
 
-all: tables logic sizes netlists benches
+all: tables logic sizes netlists benches layout
 
 include gmid/tables.mk
 include syn/logic.mk
+include layout/layout.mk
 
 # block sizes from the gm/ID tables
 sizes: tables
@@ -28,19 +29,34 @@ test: all
 proof: all
 	signoff sim signoff/smidge8t.toml proof --corner tt
 
+# sleep and idle current of each block at ff and tt, recorded in runs/
+sleep-by-block: all
+	python3 -m benches.sleep_by_block --corner ff --corner tt --jobs 2
+
+# outside CI: block benches at the crossings of the ranges, and SLEEP's release over one period
+crossings: all
+	python3 -m benches.sweeps crossings --jobs 6
+
+release-sweep: all
+	python3 -m benches.sweeps release-sweep --jobs 6
+
 signoff: all
+	signoff run -j 6 signoff/column.toml
 	signoff run -j 6 signoff/smidge8t.toml
 
-# what CI runs: a clean build, committed netlists and benches reproduced, tests, sign-off.
-# At most six whole-macro runs go at once because each takes about 3 GB.
+# what CI runs: a clean build, committed netlists and benches reproduced, tests, sign-off of
+# the drawn column and then of the macro. At most six simulations go at once because a
+# whole-macro run takes about 3 GB.
 check:
 	rm -rf build
 	$(MAKE) all
 	git diff --exit-code -- blocks benches
 	test -z "$$(git status --porcelain -- blocks benches)"
 	python3 -m pytest -q tests
+	signoff run -j 6 signoff/column.toml | tee build/signoff-column.log
 	signoff run -j 6 signoff/smidge8t.toml | tee build/signoff.log
 	cat signoff/pending
+	tail -n 1 build/signoff-column.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 clean:

@@ -1,9 +1,6 @@
-Sense amplifier block bench
-
-* The header holds the kit's .lib line, the cell library, vdd and the temperature.
-* Copy it with another corner to run elsewhere.
-.include header_tt.spice
-.include ../../blocks/sense_amp.spice
+smidge8t sense: sixteen sense amplifiers on one VREF, kick and read-1 threshold
+.include blocks/sense_amp.spice
+.include blocks/vref_decap.spice
 
 .csparam supply={vdd}
 .param period=3n
@@ -14,7 +11,7 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 VREFSRC vref_src 0 {vref0}
 RREF vref_src vref 1k
-XCREF vref vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCREF vref vss vref_decap
 
 * Clocks through kit inverters
 VPREIN pre_in 0 PULSE({vdd} 0 0.2n 100p 100p 1.65n {period})
@@ -217,7 +214,7 @@ XLEAK rbl_leak vdd vdd vss q_leak vdd vss sense_amp
 .control
 set num_threads=1
 save v(se) v(pre_n) v(vref) v(rbl) v(q) v(rbl_2) v(q_2) v(rbl_3) v(q_3) v(rbl_4) v(q_4) v(rbl_5) v(q_5) v(rbl_6) v(q_6) v(rbl_7) v(q_7) v(rbl_8) v(q_8) v(rbl_9) v(q_9) v(rbl_10) v(q_10) v(rbl_11) v(q_11) v(rbl_12) v(q_12) v(rbl_13) v(q_13) v(rbl_14) v(q_14) v(rbl_15) v(q_15) v(rbl_16) v(q_16) i(vleak)
-tran 10p 120n 0 10p
+tran 10p 120n 0 25p
 set failed = 0
 
 let half = supply/2
@@ -340,6 +337,7 @@ let offsets = vector(15)*0
 let tested = vector(15*sweep_cycles)
 let worst_wrong = 0
 let bad_columns = 0
+let read1_threshold = -1
 let column = 0
 foreach col 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let dv_col = vector(sweep_cycles)
@@ -379,6 +377,9 @@ foreach col 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     let bad_columns = bad_columns + 1
   else
     let offsets[column] = (dv_col[crossing] + dv_col[crossing - 1])/2
+    if dv_col[crossing] gt read1_threshold
+      let read1_threshold = dv_col[crossing]
+    end
   end
   let column = column + 1
 end
@@ -408,10 +409,16 @@ let t_quiet = t_end - 2n
 meas tran leak avg i(vleak) from=$&t_quiet to=$&t_end
 let i_precharge_leak_na = leak*1e9
 
-print t_read0_ns t_read1_ns t_precharge_ns rbl_start_v read_errors
-print dv_read1_mv rbl_release_mv kick_rbl_mv kick_vref_mv
-print offset_mv offset_sigma_mv offset_max_mv offset_min_mv dv_min_mv bad_columns
-print i_precharge_leak_na
+let read1_threshold_mv = read1_threshold*1e3
+echo "kick_mv = $&kick_vref_mv"
+echo "read1_threshold_mv = $&read1_threshold_mv"
+echo "kick_rbl_mv = $&kick_rbl_mv"
+echo "offset_mv = $&offset_mv"
+echo "read_errors = $&read_errors"
+echo "t_read0_ns = $&t_read0_ns"
+echo "t_read1_ns = $&t_read1_ns"
+echo "t_precharge_ns = $&t_precharge_ns"
+echo "precharge_leak_na = $&i_precharge_leak_na"
 if $failed = 1
   echo "a measurement failed"
   quit 1

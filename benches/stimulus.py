@@ -114,8 +114,14 @@ def saves(nodes):
     return "save " + " ".join(nodes)
 
 
+def column_node(column, net):
+    """A net inside a column. The column is drawn and simulated as extracted, which is flat,
+    so its inner hierarchy joins with an underscore (xcell0_q)."""
+    return f"xdut.xcol{column}.{net.replace('.', '_')}"
+
+
 def cell_node(word, column, side="q"):
-    return f"xdut.xcol{column}.xcell{word}.{side}"
+    return column_node(column, f"xcell{word}.{side}")
 
 
 def latch_ics(value):
@@ -123,7 +129,7 @@ def latch_ics(value):
     lines = []
     for column in range(BITS):
         data, data_n = ("{vdd}", "0") if bit(value, column) else ("0", "{vdd}")
-        lines.append(f".ic v(xdut.xcol{column}.xsense.data)={data} v(xdut.xcol{column}.xsense.data_n)={data_n}")
+        lines.append(f".ic v({column_node(column, 'xsense.data')})={data} v({column_node(column, 'xsense.data_n')})={data_n}")
     return "\n".join(lines)
 
 

@@ -6,12 +6,10 @@ WORDS = 16
 BITS = 16
 FOLDER = Path(__file__).resolve().parent
 
-# Estimated wire loads (F). A bitline runs 16 cells of about 2.6 um on metal 2 and a wordline
-# 16 columns of about 4 um on metal 3, at about 0.2 fF/um.
-BITLINE_WIRE = "9f"
-WORDLINE_WIRE = "13f"
-CONTROL_WIRE = "13f"
-VVSS_WIRE = "30f"
+# dummy row wordlines (F): sixteen columns of about 1.0 fF (RWL) and 1.3 fF (WWL) each,
+# from the drawn column's extraction
+DUMMY_RWL_WIRE = "16f"
+DUMMY_WWL_WIRE = "21f"
 
 
 def buses(name, count):
@@ -52,6 +50,7 @@ def macro():
         ".include row_decoder.spice",
         ".include timer.spice",
         ".include sleep_footer.spice",
+        ".include vref_decap.spice",
         ".include ../build/logic/smidge8t_ctrl.spice",
         "",
         ".subckt smidge8t CLK RST_N SLEEP RE WE A_0 A_1 A_2 A_3",
@@ -81,25 +80,13 @@ def macro():
         ]
     lines += [
         "",
-        "* sense reference decoupling, about 0.8 pF",
-        "XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20",
+        "* sense reference decoupling",
+        "XCREF VREF VSS vref_decap",
         "",
-        "* Estimated wire loads, dropped once the column is drawn. A bitline runs 16 cells of about",
-        "* 2.6 um on metal 2 and a wordline 16 columns of about 4 um on metal 3, at about 0.2 fF/um.",
-    ]
-    for bit in range(BITS):
-        lines += [f"CRBL{bit} RBL_{bit} VSS {BITLINE_WIRE}", f"CWBL{bit} WBL_{bit} VSS {BITLINE_WIRE}",
-                  f"CWBLB{bit} WBLB_{bit} VSS {BITLINE_WIRE}"]
-    for word in range(WORDS):
-        lines += [f"CRWL{word} RWL_{word} VSS {WORDLINE_WIRE}", f"CWWL{word} WWL_{word} VSS {WORDLINE_WIRE}"]
-    lines += [
-        f"CDRWL DRWL VSS {WORDLINE_WIRE}",
-        f"CDWWL DWWL VSS {WORDLINE_WIRE}",
-        f"CSE SE VSS {CONTROL_WIRE}",
-        f"CPRE PRE_N VSS {CONTROL_WIRE}",
-        f"CWPRE WPRE_N VSS {CONTROL_WIRE}",
-        f"CWEN WEN VSS {CONTROL_WIRE}",
-        f"CVVSS VVSS VSS {VVSS_WIRE}",
+        "* Estimated wire loads of the dummy row, which is not drawn. Its wordlines are loaded",
+        "* like sixteen drawn columns' wordlines as extracted, so SE and the precharge track them.",
+        f"CDRWL DRWL VSS {DUMMY_RWL_WIRE}",
+        f"CDWWL DWWL VSS {DUMMY_WWL_WIRE}",
         ".ends smidge8t",
     ]
     return "\n".join(lines) + "\n"

@@ -62,3 +62,23 @@ Sleep bench too slow when cold
 ------------------------------
 
 The first sleep bench started awake, put the macro to sleep with one edge and ran 200 us of retention with the clock stopped. At ff it finished in about 2 minutes, but at tt, ss and fs ngspice had not finished after 15 minutes, and VVSS would in any case take milliseconds to reach the clamp's level when cold. The bench now starts from the DC solution of the sleeping macro (high cell nodes pinned as in the hold bench, sense latches set), gives two edges with SLEEP high so that every register settles, and averages the current over 80 ns with the clock stopped. It then wakes the macro for the awake idle current. Without the latch settings, the operating point left the sixteen SR latches balanced at their trip points, and the bench read 491 uA at tt. The sleep current is now 11.4 uA at ff (11.2 uA from the 200 us run) and 35 nA at tt, each run taking about 2 minutes.
+
+Operating points that took most of a run
+----------------------------------------
+
+A hold run at tt took 97 s, of which 81 s went to the operating point of the sleeping macro. Plain Newton gave up after its iteration limit, and dynamic gmin stepping then converged, each iteration evaluating every device without bypass. The macro benches now skip the plain Newton attempt and step gmin by factors of 100 (``.options noopiter gminfactor=100``). The same run takes 35 s at tt and 41 s at ss, and lands on the same solution (VVSS 323.38 mV at tt, 239.76 mV at ss, every cell holding).
+
+Column one track wider than the cell
+------------------------------------
+
+The first drawn sense amplifier was 4.265 um wide against the cell's 3.95 um, because its two latch outputs were paired on one side for equal wire loads. Sixteen columns at that pitch would leave 0.315 um between arrays, so the wordlines and rails would not abut and the cells' n-wells would face each other well inside their 1.27 um spacing. A second fault showed up on a tile of two columns: the sense amplifier's per-column metal 1 bands (DIN, RBL and inner nets) ran edge to edge and would have shorted to the next column. The sense amplifier's right-hand VDD track now stops at its nearest rail, because the column's metal 3 straps join the rails anyway, and only the shared controls (PRE_N, SE, VREF, WEN, WPRE_N) reach the cell edges. The column is 3.95 um wide, a two-column tile passes both DRC decks and LVS, and the latch outputs extract at 12.56 and 12.73 fF.
+
+Column samples drawn at one corner only
+---------------------------------------
+
+The column's read-margin row has ten mismatch samples but names no corners, and sign-off draws samples at the typical corner unless a row lists its corners. The column's configuration therefore has a second row on the same figure with the ten samples at all five corners.
+
+Wake bench latch equal to the second word
+-----------------------------------------
+
+The first wake bench set each sense latch opposite to the first word read, which in a checkerboard is the second word's value, so a release served at the second edge left Q unchanged and the bench printed a wake-to-read of -23 ns. The wake bench now stores two words (0x0F0F and 0xF0F0) that differ from each other and from the latch's start (0x3333).

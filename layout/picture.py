@@ -1,0 +1,59 @@
+"""PNG of a drawn cell, lying on its side, in the kit's layer colours."""
+
+import argparse
+import os
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--cell", default="column")
+    parser.add_argument("--pieces", type=int, default=2)
+    parser.add_argument("--width", type=int, default=1800, help="pixels across the picture")
+    args = parser.parse_args()
+
+    view = lay.LayoutView()
+    index = view.load_layout(args.gds)
+    cellview = view.cellview(index)
+    layout = cellview.layout()
+    target = layout.cell(args.cell)
+    if target is None:
+        raise SystemExit(f"{args.gds} holds no cell {args.cell}")
+
+    # A column is some 25 times taller than it is wide, so it is cut into pieces
+    # that lie on their sides one under the other, its bottom at the top left.
+    bounds = target.bbox()
+    length = -(-bounds.height() // args.pieces)
+    space = bounds.width() // 4
+    turned = layout.create_cell(f"{args.cell}_turned")
+    for piece in range(args.pieces):
+        low = bounds.bottom + piece * length
+        cut = db.Box(bounds.left, low, bounds.right, min(low + length, bounds.top))
+        part = layout.clip(target.cell_index(), cut)
+        offset = db.Vector(-low, -piece * (bounds.width() + space))
+        turned.insert(db.CellInstArray(part, db.Trans(db.Trans.R270, offset)))
+    cellview.cell = turned
+
+    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if properties.exists():
+        view.load_layer_props(str(properties))
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+
+    box = turned.dbbox()
+    height = max(60, round(args.width * box.height() / box.width() * 1.08))
+    Path(args.png).parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(args.png, args.width, height)
+    print(f"{args.png}: {args.width} x {height} px, {Path(args.png).stat().st_size // 1024} kB")
+
+
+if __name__ == "__main__":
+    main()
