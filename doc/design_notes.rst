@@ -56,7 +56,9 @@ The proof sampled the last word 4 ns after the transient stopped, and sixteen me
 Sense amplifier kickback and offset
 -----------------------------------
 
-The sense amplifier's block testbench (``benches/blocks/sense_amp.sp``, sixteen amplifiers on one VREF through 1 kOhm and the macro's MIM capacitor) shows three misses against the plan's budgets, none of them a row of the specification. The kick on VREF peaks at 59 mV at tt, 45 mV at ss and 73 mV at ff, against 30 mV. The same kick pulls the floating RBL further than VREF, so RBL must sit 50 to 64 mV above VREF to read a 1, which leaves a read-1 margin of 72 mV for the worst of 90 mismatch samples at tt. The total 1-sigma offset is 17 mV, of which the input pair gives 9.9 mV as sized and the cross-coupled NMOS 10.3 mV. A larger MIM capacitor on VREF (about twice the 20 um by 20 um now) would bring the kick under budget. In the whole macro the timer fires SE after the read bitline has swung well past the threshold, so the read margin at tt is 217 to 235 mV over ten mismatch samples.
+The sense amplifier's block testbench (then ``benches/blocks/sense_amp.sp``, sixteen amplifiers on one VREF through 1 kOhm and the macro's MIM capacitor) showed three misses against the plan's budgets. The kick on VREF peaked at 59 mV at tt, 45 mV at ss and 73 mV at ff, against 30 mV. The same kick pulls the floating RBL further than VREF, so RBL had to sit 50 to 64 mV above VREF to read a 1, which left a read-1 margin of 72 mV for the worst of 90 mismatch samples at tt. The total 1-sigma offset was 17 mV, of which the input pair gives 9.9 mV as sized and the cross-coupled NMOS 10.3 mV.
+
+The kick is charge shared onto VREF, so it scales with the decoupling. VREF now has its own block, four 20 um MIM squares (about 3.2 pF), and the testbench is the sense bench of the macro's configuration with its own row (``vref_kick``, at most 30 mV). With the periphery on pfet_01v8_hvt it reads 17.4 mV at tt, 12.0 mV at ss and 24.1 mV at ff (sense bench at every corner, no mismatch, 2026-12-25). The kick on the floating RBL is unchanged, 189 to 303 mV, so the least RBL above VREF that reads a 1 is 64 to 91 mV (ff worst). The macro's read 1 leaves RBL about 340 mV above VREF at sense enable, so the threshold costs margin but does not fail a read. An input stage that isolates RBL from the latch would remove it and is left open.
 
 Sleep bench too slow when cold
 ------------------------------
@@ -66,7 +68,7 @@ The first sleep bench started awake, put the macro to sleep with one edge and ra
 Operating points that took most of a run
 ----------------------------------------
 
-A hold run at tt took 97 s, of which 81 s went to the operating point of the sleeping macro. Plain Newton gave up after its iteration limit, and dynamic gmin stepping then converged, each iteration evaluating every device without bypass. The macro benches now skip the plain Newton attempt and step gmin by factors of 100 (``.options noopiter gminfactor=100``). The same run takes 35 s at tt and 41 s at ss, and lands on the same solution (VVSS 323.38 mV at tt, 239.76 mV at ss, every cell holding).
+A hold run at tt took 97 s, of which 81 s went to the operating point of the sleeping macro. Plain Newton gave up after its iteration limit, and dynamic gmin stepping then converged, each iteration evaluating every device without bypass. The macro benches now skip the plain Newton attempt (``.options noopiter``), which took the same run to 71 s on the same solution (VVSS 323.38 mV, every cell holding). Stepping gmin by factors of 100 as well took it to 35 s, but some mismatch samples then stepped for longer than the bench's ten minutes (see "CI time over its aim" below), so the factor stays at its default.
 
 Column one track wider than the cell
 ------------------------------------
@@ -82,3 +84,81 @@ Wake bench latch equal to the second word
 -----------------------------------------
 
 The first wake bench set each sense latch opposite to the first word read, which in a checkerboard is the second word's value, so a release served at the second edge left Q unchanged and the bench printed a wake-to-read of -23 ns. The wake bench now stores two words (0x0F0F and 0xF0F0) that differ from each other and from the latch's start (0x3333).
+
+Periphery leakage took the sleep current
+----------------------------------------
+
+At ff the sleep bench read 11.4 uA against the specification's 8 uA, with 11.8 uA awake. A run with each block on its own supply (runs/2026-12-25-sleep-by-block.md) put 4.3 uA in the row decoder, 3.3 uA in the timer, 2.4 uA in the sense amplifiers and 1.1 uA in the array. Each of those gates holds a fixed level in sleep with a minimum-length pfet_01v8 off across the full supply, and that device leaks 50 to 130 nA per um at ff and 100 C. Those PMOS and the bitcell's pull-up are now pfet_01v8_hvt, widened 1.43 times where they time an edge, and the sleep current is 82 nA at ff.
+
+The same run on the final sizes, no mismatch, schematic column (``make sleep-by-block``, recorded with the run before the change in runs/2026-12-25-sleep-by-block.md), in nA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Sleep at ff
+     - Idle at ff
+     - Sleep at tt
+     - Idle at tt
+   * - Array
+     - 11.6
+     - 19.6
+     - 1.40
+     - 1.98
+   * - Row decoder
+     - 7.14
+     - 6.95
+     - 0.23
+     - 0.22
+   * - Timer
+     - 28.4
+     - 37.3
+     - 0.49
+     - 7.36
+   * - Sense amplifiers
+     - 5.35
+     - 8.29
+     - 0.68
+     - 1.81
+   * - Write drivers
+     - 3.18
+     - 6.97
+     - 0.88
+     - 13.1
+   * - Footer and its driver
+     - 0.14
+     - 63.4
+     - 0.006
+     - 0.24
+   * - Logic
+     - 26.7
+     - 2.30
+     - 1.72
+     - 10.9
+   * - Whole macro
+     - 82.5
+     - 145
+     - 5.40
+     - 35.7
+
+At ff the logic (held in reset) and the timer, most of it the two low-threshold wordline detectors, now leak as much as the sleeping array, which is why the sleep-to-idle ratio stays at 57% there. The detectors could move to a longer channel once the O1 ordering check is rerun with them.
+
+The clamp pulled VVSS down once the array leaked less
+-----------------------------------------------------
+
+Sized for the leaky cell, the 5.82/0.5 um clamp would have held VVSS at 0.27 V at ff with the pfet_01v8_hvt pull-ups, far below what retention allows, so the array would have leaked more than it needs to. The clamp search now also tries longer channels and settles on 0.42/2 um, the weakest clamp in the tables, which holds VVSS at 370 mV at ff and 472 mV at fs.
+
+The clamp's leakage model left out the pull-down
+------------------------------------------------
+
+The array-leakage model in the clamp sizing counted the off pull-up and the read stack but not the off pull-down. That was harmless while the pfet_01v8 pull-up dominated, but with the pfet_01v8_hvt pull-up the off pull-down leaks as much. It is now counted, with its body bias.
+
+Sense latch slow once drawn
+---------------------------
+
+On the extracted column, read access at ss and -40 C is 4.00 ns against 3.05 ns on the schematic column and a plan of 3.8 ns (limit 5 ns). SE to Q takes 1.29 to 1.40 ns against a budget of 0.6 ns, because the drawn SR latch nodes carry about 12.6 fF of wire and the latch's PMOS are now pfet_01v8_hvt. The row is met with 1 ns to spare. Sizing the SR latch for its drawn load would recover most of it and is left open.
+
+CI time over its aim
+--------------------
+
+The first landing's clean-clone CI took 77.5 minutes. Three changes were tried against it, with no row, corner or sample dropped. Skipping plain Newton and stepping gmin by 100 halved a nominal hold run (97 to 35 s at tt), but in the first clean-clone run of this change three tt mismatch samples stayed in gmin stepping past the bench's ten minutes and a fourth took 590 s, so the gmin factor is back at its default (``noopiter`` alone converged on those samples in 57 s, with the same VVSS). A 1 ns step cap in the proof took a proof run at tt from 21.4 to 16.1 minutes with the same figures, and 5 ns gave no more (15.9 minutes), because the active cycles set the steps. A 200 ps step cap in the read bench saved about 10% but moved the read margin by 11 mV and the access by 1%, so it was not kept. About 17 s of every whole-macro run is spent expanding the kit's 4300 transistor subcircuits (the model files themselves load in 0.3 s), and a proof run takes 19 to 22 minutes when six runs share the machine. The README's CI section gives the time that results.

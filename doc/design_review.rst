@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any block was built, and a second review added five cases. Each finding below is kept with the failing case it describes, how bad it would be, what we changed, and the test or run that watches it now. Where the covering test belongs to a part that is not built yet, the row says so, and the part is on the pending list in ``signoff/pending``.
+The plan was reviewed before any block was built, a second review added five cases, and a review of the first landing added six more. Each finding below is kept with the failing case it describes, how bad it would be, what we changed, and the test or run that watches it now. Where the covering test belongs to a part that is not built yet, the row says so, and the part is on the pending list in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -44,7 +44,7 @@ Findings of the first review
      - SLEEP is sampled in two places, so READY and the clock gates can disagree, and an access can be served before the array is awake.
      - high
      - One flop, AWAKE, set by SLEEP low together with WAKE_DONE, decides READY and the clock gates.
-     - The release sweep over one clock period at ss and fs is a later part and is not built yet (listed). Until then, proof run 2 checks the state of the array when WAKE_DONE rises (case 4 below).
+     - ``make release-sweep`` moves SLEEP's fall over one clock period in 0.5 ns steps at ss, fs and sf with the wake bench, recorded in runs/2026-12-25-release-sweep.md: every fall 4 ns or more before an edge was served at that edge and every later one at the next edge or, where WAKE_DONE was already high, at the first, with READY and Q right in all 60 runs (worst wake-to-read 17.12 ns, ss, a fall 3 ns before the edge). Proof run 2 also checks the state of the array when WAKE_DONE rises (case 4 below).
    * - L2
      - At DC nothing puts the sequencer to sleep, so the retention benches measure an awake macro.
      - high
@@ -59,7 +59,7 @@ Findings of the first review
      - The corner roles were swapped for this kit (sf has the fast NMOS and the slow PMOS).
      - medium
      - fs covers write margin and sf covers hold and read-1 leakage.
-     - The crossings (fs and sf at -40 C) are run once outside CI in a later part, not built yet (listed).
+     - ``make crossings`` runs each block's shortest bench at fs and sf at -40 C, ff at 1.62 V and 100 C, and ss and ff with the passives skewed against the transistors, recorded in runs/2026-12-25-crossings.md: every block worked and no row missed there (column margin at least 335 mV with the write done, kick at most 19.3 mV, hold margin at least 524 mV, read access at most 4.00 ns, wake served at its edge with no error).
    * - L5
      - The read bench's first read has no known previous Q, so a sense amplifier that never resolves can pass.
      - medium
@@ -123,3 +123,46 @@ Cases of the second review
      - high
      - The bitcell has a VSS port, every NMOS body is on it, and VVSS carries only sources.
      - Fixed in the schematic. The hold, sleep and proof benches simulate it, and the sizing scripts use the body bias.
+
+Findings of the review of the first landing
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Minimum-length pfet_01v8 in the periphery leak 50 to 130 nA per um at ff and 100 C, so the sleep current was 11.4 uA against 8 uA.
+     - high
+     - pfet_01v8_hvt for every periphery PMOS that holds the full supply off in sleep (widened 1.43 times where it times an edge), a long channel for the timer's slow and wake stages, and pfet_01v8_hvt for the bitcell's pull-up, chosen on hold at fs and sf, write at fs and array leakage (the reasons are in ``sizing/bitcell8t.py``). The gm/ID tables cover pfet_01v8_hvt, and every size was rerun against the access, wake and write budgets.
+     - Sleep bench at every corner (``sleep_current`` at ff), and the table of sleep current by block at ff and tt in runs/2026-12-25-sleep-by-block.md.
+   * - R2
+     - The periphery's leakage, which the footer does not cut, made the sleep current 85 to 97% of the awake idle current at the hot corners.
+     - medium
+     - R1, after which the array's share sets the ratio, and the clamp resized for the low-leakage cell (0.42/2 um), so VVSS sits at 370 mV at ff and 472 mV at fs. The ratio meets the 25% stretch at tt and ss. At ff it stays near 57%, because the logic held in reset and the timer's low-threshold wordline detectors leak as much as the sleeping array.
+     - Sleep bench prints ``ratio_pct`` at every corner (the stretch row ``sleep_ratio``).
+   * - R3
+     - Sixteen sense amplifiers kicked VREF by 59 mV at tt and 73 mV at ff against a budget of 30 mV.
+     - medium
+     - VREF is decoupled by four 20 um MIM squares (about 3.2 pF) in place of one, in its own block (``vref_decap``), which the macro and the sense bench share.
+     - Sense bench, a bench of the macro's configuration, with its own row ``vref_kick`` (at most 30 mV) at every corner. It prints the effective read-1 threshold (``read1_threshold_mv``) beside it.
+   * - R4
+     - CI took 57 to 78 minutes against an aim of 30.
+     - medium
+     - The operating points skip plain Newton, and the proof's step cap is 1 ns (21.4 to 16.1 minutes at tt with the same figures). No row, corner or sample was dropped. A gmin factor of 100 halved nominal hold runs but left some mismatch samples stepping past their time limit, so it was taken out. The clean-clone run took 52.5 minutes, over the 45 minutes aimed at, and the remaining cost is listed in the design notes.
+     - The README's CI section gives each bench's runs and time and the wall time of the clean-clone ``.ci/run``.
+   * - R5
+     - The 10 ns wake stretch cannot be met by the worst permitted release at 100 MHz.
+     - low
+     - None for the binding row. The README gives both the worst permitted release (``wake_read_ns``) and the release exactly t_WS before the serving edge (``wake_run2_ns``).
+     - Proof bench, every corner, and the release sweep.
+   * - R6
+     - More than six whole-macro runs at once made the kernel kill a run.
+     - low
+     - At most six ngspice runs at once (``signoff run -j 6``), helpers' runs included while designing.
+     - CI's own ``-j 6``.

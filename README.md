@@ -2,7 +2,11 @@
 
 smidge8t is a 16-word by 16-bit synchronous single-port SRAM hard macro on SKY130 (sky130A, 1.8 V core devices) with a data-retaining sleep mode. It holds the per-lane equalizer coefficients of an optical link and sleeps between bursts with its data kept. The bitcell is an 8T cell, a 6T write core with a separate two-transistor read stack, so the core is sized for hold and write alone. In sleep an NMOS footer cuts the array's virtual ground (VVSS) from VSS, and a diode-connected NMOS clamp holds VVSS about a threshold above ground, so the cells keep their data at a reduced supply. The fall of SLEEP turns the footer on without a clock, so the first read can be served at the next rising edge.
 
-Every device is sized by the gm/ID method. A Python flow (gmid/) sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 in ngspice at each corner and stores lookup tables, and one script a block (sizing/) reads them and writes the W and L of the devices in that block's hand-written netlist (blocks/).
+Every device is sized by the gm/ID method. A Python flow (gmid/) sweeps nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt in ngspice at each corner and stores lookup tables, and one script a block (sizing/) reads them and writes the device, W and L of each transistor in that block's hand-written netlist (blocks/). Every PMOS of the periphery that holds the full supply off in sleep, and the bitcell's pull-up, is a pfet_01v8_hvt, so the macro leaks tens of nA at the fast corner.
+
+One bit column is drawn (layout/, gdstk): sixteen cells at a 3.95 um pitch, the read-bitline precharge and sense amplifier, and the write driver. Its DRC, LVS and extraction run through sign-off, and every macro bench simulates the extracted column. The picture below lies on its side in two halves, the sense amplifier at the top left, the sixteen cells in the middle and the write driver at the bottom right.
+
+![The drawn bit column](doc/column_layout.png)
 
 ```
             A[3:0] RE WE D[15:0] SLEEP RST_N CLK
@@ -29,28 +33,33 @@ Every device is sized by the gm/ID method. A Python flow (gmid/) sweeps nfet_01v
 
 ## Results
 
-| Row | Limit | Figure | Corner | View | Status |
+| Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
-| function_tt, wrong bits over the proof | 0 bits | 0 | tt | schematic | met |
-| function, the same at every corner | 0 bits | 0 | all five | schematic | met |
-| wake_to_read, worst permitted release | at most 20 ns | 17.11 ns | ss | schematic | met |
-| read_access, CLK to Q | at most 5 ns | 2.87 ns | ss, -40 C | schematic | met, held to the schematic until the column is drawn |
-| read_margin, 10 mismatch samples | at least 120 mV | 213 mV | ff, sample 5 | schematic | met, held to the schematic until the column is drawn |
-| hold_margin, 20 mismatch samples | at least 120 mV | 248 mV | fs, sample 6 | schematic | met |
-| sleep_current | at most 8 uA | 11.4 uA | ff | schematic | missed, pending |
-| active_power | at most 1 mW | 0.40 mW | tt | schematic | met |
+| function_tt, wrong bits over the proof | 0 bits | 0 | tt | schematic, extracted column | met |
+| function, the same at every corner | 0 bits | 0 | all five | schematic, extracted column | met |
+| wake_to_read, worst permitted release | at most 20 ns | 18.06 ns | ss | schematic, extracted column | met |
+| read_access, CLK to Q | at most 5 ns | 4.00 ns | ss, -40 C (3.80 ns at 100 C) | schematic, extracted column | met |
+| read_margin, 10 mismatch samples a corner | at least 120 mV | 326 mV | sf, sample 1 | schematic, extracted column | met |
+| column_read_margin, the column alone, 10 samples | at least 120 mV | 335 mV | tt, sample 6 | extracted column | met |
+| column_read_margin_corners (own row), 10 samples a corner | at least 120 mV | 332 mV | ss, sample 7 | extracted column | met |
+| hold_margin, 20 mismatch samples a corner | at least 120 mV | 303 mV | fs, sample 2 | schematic test cell, VVSS from the macro with the extracted column | met |
+| sleep_current | at most 8 uA | 0.087 uA | ff | schematic, extracted column | met |
+| active_power | at most 1 mW | 0.494 mW | tt | schematic, extracted column | met |
+| vref_kick (own row), sixteen sense amplifiers | at most 30 mV | 24.1 mV | ff | schematic | met |
 | model_access | within 15 % | none | | model | not built, pending |
 | logic_bench, logic_reset, flow rows | | none | | | not built, pending |
-| wake_to_read_fast (stretch) | at most 10 ns | 17.11 ns | ss | schematic | missed |
-| sleep_ratio (stretch) | at most 25 % | 97 % | ff | schematic | missed |
+| wake_to_read_fast (stretch) | at most 10 ns | 18.06 ns | ss | schematic, extracted column | missed |
+| sleep_ratio (stretch) | at most 25 % | 58.3 % | ff (50.2 % fs, 26.7 % sf, 21.0 % tt, 16.7 % ss) | schematic, extracted column | met at tt and ss, missed at ff, fs and sf |
 
-The figures are from the sign-off run of 2026-12-25, recorded in runs/2026-12-25-signoff.md, except the two sleep rows, which come from the revised sleep bench run alone at ff (recorded in the same file). The wake-to-read figure is for a fall of SLEEP just too late for t_WS, so the access is served one clock period later.
+The figures are from the clean-clone `.ci/run` of 2026-12-25 on commit 135755e, whose macro sign-off ended SIGNOFF OPEN with only the pending parts open. "Schematic, extracted column" means that every block is simulated from its schematic except the drawn column, which is Magic's extraction with capacitance. The drawn column's own configuration (DRC in KLayout and Magic, LVS in netgen, extraction, its rows and its layout fault) ended SIGNOFF PASS in the same run, and the planted length slip in the read wordline driver failed read_access as it should.
 
-Every figure above is from the schematic, which is transistors with estimated wire loads. No block is drawn yet, so the two rows that the specification takes on the extracted column (read_access and read_margin) are held to the schematic until the column is drawn. The drawn column, every part not built yet and every figure that misses stand in the pending list, signoff/pending.
+The sleep current at ff is 87 nA against 11.4 uA before the periphery moved to pfet_01v8_hvt, and VVSS sleeps at 242 to 476 mV over the corners. The proof also prints `wake_run2_ns`, the wake-to-read of a release exactly t_WS before the serving edge: 6.03 to 7.96 ns over the five corners, against 16.03 to 18.06 ns for the worst permitted release. The release sweep (runs/2026-12-25-release-sweep.md) moved SLEEP's fall over one clock period in 0.5 ns steps at ss, fs and sf: every fall at least t_WS before an edge was served at that edge, every later one at the next edge or already at the first, and the worst wake-to-read was 17.12 ns. The crossings of the ranges (runs/2026-12-25-crossings.md) found no miss. The sleep current by block is in runs/2026-12-25-sleep-by-block.md and doc/design_notes.rst.
+
+The model, the logic's bench, reset test and flow, the second circuit fault, the logic fault and the datasheet stand in the pending list, signoff/pending.
 
 ## Getting started
 
-The tools are ngspice, Yosys, Python 3 with numpy, scipy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Until every part is built it reads SIGNOFF OPEN, with what is open in signoff/pending.
+The tools are ngspice, Yosys, Magic, netgen, KLayout, Python 3 with numpy, scipy, gdstk and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Until every part is built it reads SIGNOFF OPEN, with what is open in signoff/pending.
 
 The main job builds the tables, sizes and logic netlist, then runs the proof bench at the typical corner and prints its figures:
 
@@ -75,7 +84,7 @@ The tests and the sign-off, the command that .ci/run calls after it has installe
 | VREF | analog input | sense reference, VDD - 250 mV nominal, through its source impedance |
 | VDD, VSS | supply | 1.62 to 1.98 V, one supply for array, periphery and logic |
 
-Synchronous inputs are set up before the rising edge. SLEEP's fall has a mandatory setup time t_WS = 4 ns: it must fall at least 4 ns before the rising edge that is to serve the first access after sleep. A later fall is not allowed within that window, because WAKE_DONE is an unsynchronised delay of SLEEP and would then change inside the AWAKE flop's setup window. The worst legal wake-to-read is therefore one clock period plus t_WS plus the read access, and `proof.wake_read_ns` reports it that way.
+Synchronous inputs are set up before the rising edge. SLEEP's fall has a mandatory setup time t_WS = 4 ns: it must fall at least 4 ns before the rising edge that is to serve the first access after sleep. A later fall is not allowed within that window, because WAKE_DONE is an unsynchronised delay of SLEEP and would then change inside the AWAKE flop's setup window. The worst legal wake-to-read is therefore one clock period plus t_WS plus the read access, and `proof.wake_read_ns` reports it that way. A release exactly t_WS before the serving edge gives t_WS plus the read access, which the proof prints as `proof.wake_run2_ns` (see Results).
 
 ## Layout of the repository
 
@@ -84,12 +93,26 @@ Synchronous inputs are set up before the rising edge. SLEEP's fall has a mandato
 | gmid/ | ngspice sweeps, lookup tables and gate-delay tables (`make tables`, under build/gmid) |
 | sizing/ | one sizing script a block (`make sizes`) |
 | blocks/ | hand-written block netlists; column.spice and smidge8t.spice are typed out by blocks/make_top.py |
+| layout/ | gdstk scripts of the bit column (`make layout`, build/gds/column.gds) and its picture (`make layout-picture`, doc/column_layout.png) |
 | rtl/, syn/ | control logic in SystemVerilog, Yosys script and SPICE export (`make logic`) |
-| benches/ | ngspice decks, typed out by benches/make_proof.py and benches/make_benches.py, and the hold margin script |
-| signoff/ | sign-off configuration, the copy of the locked limits and the pending list |
-| doc/ | design review table and design notes |
-| tests/ | Python tests; inputs written by the project are in tests/cases |
+| benches/ | ngspice decks, mostly typed out by benches/make_proof.py and benches/make_benches.py (sense.sp and column_read.sp are hand-written), the hold margin script, the sleep current by block (`make sleep-by-block`) and the crossings and release sweep (`make crossings`, `make release-sweep`) |
+| signoff/ | sign-off configurations of the macro and the drawn column, the copies of the locked limits and the pending list |
+| doc/ | design review table, design notes and the column's layout picture |
+| runs/ | records of runs made outside CI, with their dates |
+| tests/ | Python tests; inputs written by the project are in tests/cases, the planted faults in tests/faults |
 
 ## CI time
 
-CI builds the tables, the logic netlist and the sizes (about 2 minutes on 8 cores), runs the Python tests (about 1 minute) and then `signoff run -j 6`. At most six simulations run at once, because every whole-macro run holds about 3 GB. The proof bench is the longest run. At tt on its own it took 1284 CPU seconds (21.4 minutes), and in the sign-off run it took 16,716 time points and 73,187 iterations. The five proof runs share the machine for about 24 minutes, and the reads (52 runs of about 2 minutes), holds (100 runs of about 1.5 minutes), sleep (5 runs of about 2 minutes) and power (1 run) fill the other slots. The sign-off run of 2026-12-25 took 68.6 minutes, of which about 15 were the old sleep bench running out of time at three corners. The first `.ci/run` on a clean clone, with the revised sleep bench, took 77.5 minutes in all and ended SIGNOFF OPEN, because the hold runs at fs took about 3 minutes each. That is over the 30 minutes that CI aims at and within its 120-minute limit. The hold bench's twenty mismatch samples at five corners are the largest share after the proof.
+CI builds the tables, the logic netlist, the sizes and the column's layout, runs the Python tests, signs off the drawn column and then the macro with `signoff run -j 6`. At most six simulations run at once, because every whole-macro run holds about 3 GB. The clean-clone `.ci/run` of 2026-12-25 (commit 135755e, 8 cores, `../shared` beside the clone) took 52.5 minutes and 293 CPU minutes. That is within CI's 120 minutes but over the 45 minutes that this stage aimed at, and over the 30 minutes that CI aims at. The build and tests took about 4 minutes and the column's sign-off under one. The macro's benches, with each run's time taken from its own run folder while six ran at once:
+
+| Bench | Runs | Minutes in all | One run |
+|---|---:|---:|---|
+| proof | 5 | 98.8 | 19 to 22 min |
+| hold | 100 | 109.5 | 39 to 159 s |
+| read | 52 | 62.0 | 62 to 82 s |
+| sleep | 5 | 7.2 | 73 to 100 s |
+| sense | 5 | 4.1 | 44 to 58 s |
+| power | 1 | 2.2 | 132 s |
+| column_read (column) | 50 | 2.4 | 2 to 4 s |
+
+The planted faults added 71 s. About 17 s of every whole-macro run goes to expanding the kit's 4300 transistor subcircuits, and the hold bench's operating point of the sleeping macro takes most of the rest of its run. What was tried to shorten CI is in doc/design_notes.rst.
