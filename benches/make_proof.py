@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from benches.stimulus import (BITS, EDGE, PERIOD, WORDS, Stimulus, bit, checkerboard, inverse, loads, macro_instance,
-                              latch_ics, pattern_high_ics, seconds)
+                              op_holds, seconds)
 
 T_WS = 4e-9
 SLEEP_TIME = 1e-6
@@ -162,8 +162,7 @@ def deck():
 
     lines = head("smidge8t proof: walking one, checkerboard, inverse, sleep and two wake runs", stimulus.sources()) + [
         "* inverse pattern held by the sleeping macro at DC",
-        pattern_high_ics(inverse),
-        latch_ics(inverse(RUN2_WORD) ^ 0xFFFF),
+        op_holds(inverse, latch=inverse(RUN2_WORD) ^ 0xFFFF),
         "",
         "* a 1 ns step cap keeps the stopped-clock microsecond cheap; the edges set their own steps",
         f".tran 20p {seconds(stop)} 0 1n",
@@ -313,8 +312,7 @@ def wake_deck():
     saves = ["v(vdd)", "v(ready)", "v(sleep_src)", "v(clk)"] + [f"v(q_{column})" for column in range(BITS)]
     lines = head("smidge8t wake: SLEEP released lead before the first edge, then two reads", "\n".join(sources)) + [
         "* the pattern held by the sleeping macro at DC, latches unlike either word read",
-        pattern_high_ics(wake_pattern),
-        latch_ics(latch),
+        op_holds(wake_pattern, latch=latch),
         "",
         f".tran 20p {seconds(stop)} 0 200p",
         "",

@@ -144,17 +144,26 @@ def pattern_ics(pattern):
     return "\n".join(lines)
 
 
-def pattern_high_ics(pattern):
-    """Pins the high node of every cell for the operating point of the sleeping macro.
+def op_holds(pattern, latch=None):
+    """Pins the high node of every cell, and the SR latches when a word is given, for the
+    operating point of the sleeping macro, through switches that open 1 ps into the transient.
 
-    Each high node sits at VDD in the true solution, so pinning it costs nothing,
-    while the low node is left to settle on VVSS. Nodesets on both nodes let the
-    operating point fall onto the symmetric solution at ss.
+    Each high node sits at VDD in the true solution, so pinning it moves nothing, while the
+    low node is left to settle on VVSS. We use switches rather than .ic because ngspice
+    applies an .ic in every Newton iteration of the operating point with a search over all
+    nodes, which cost about 0.3 s an iteration with 256 of them in this macro.
     """
-    lines = []
+    pins = []
     for word in range(WORDS):
         value = pattern(word)
         for column in range(BITS):
             side = "q" if bit(value, column) else "qb"
-            lines.append(f".ic v({cell_node(word, column, side)})={{vdd}}")
+            pins.append((cell_node(word, column, side), "OPHOLD"))
+    if latch is not None:
+        for column in range(BITS):
+            high, low = ("xsense.data", "xsense.data_n") if bit(latch, column) else ("xsense.data_n", "xsense.data")
+            pins += [(column_node(column, high), "OPHOLD"), (column_node(column, low), "0")]
+    lines = ["VOPHOLD OPHOLD 0 {vdd}", "VOPRELEASE OPRELEASE 0 PWL(0 1 1p 0)",
+             ".model ophold sw vt=0.5 vh=0 ron=1 roff=1e15"]
+    lines += [f"SHOLD{index} {node} {level} OPRELEASE 0 ophold" for index, (node, level) in enumerate(pins)]
     return "\n".join(lines)

@@ -68,7 +68,9 @@ The first sleep bench started awake, put the macro to sleep with one edge and ra
 Operating points that took most of a run
 ----------------------------------------
 
-A hold run at tt took 97 s, of which 81 s went to the operating point of the sleeping macro. Plain Newton gave up after its iteration limit, and dynamic gmin stepping then converged, each iteration evaluating every device without bypass. The macro benches now skip the plain Newton attempt (``.options noopiter``), which took the same run to 71 s on the same solution (VVSS 323.38 mV, every cell holding). Stepping gmin by factors of 100 as well took it to 35 s, but some mismatch samples then stepped for longer than the bench's ten minutes (see "CI time over its aim" below), so the factor stays at its default.
+A hold run at tt took 97 s, of which 81 s went to the operating point of the sleeping macro. The macro benches first skipped the plain Newton attempt (``.options noopiter``), which took the same run to 71 s on the same solution (VVSS 323.38 mV, every cell holding). Stepping gmin by factors of 100 as well took it to 35 s, but some mismatch samples then stepped for longer than the bench's ten minutes (see "CI time over its aim" below), so the factor stays at its default.
+
+The real cost was elsewhere. With ``rusage`` the same deck showed 88 Newton iterations in the operating point and 383 in the transient that follows it, yet the operating point took 26 s and the transient 8 s. A bare ``op`` of the same circuit, which ignores ``.ic``, converged in the same 88 iterations in 1.4 s. ngspice applies every ``.ic`` in each iteration of a transient's operating point, and for each pinned node its CKTload looks up the matrix entry of every node in the circuit, so the 256 pinned cell nodes cost about 0.3 s an iteration. Nodesets in place of ``.ic`` cost the same while they apply, and under gmin stepping they let 132 to 256 cells flip. The high nodes are now pinned by switches (``.model ophold sw``) that are closed at the operating point and open 1 ps into the transient. Over four mismatch samples at tt, ff, ss and sf, the operating point fell from 26 to 89 s to 2 to 10 s, with the same VVSS (within 0.1 mV), every cell holding, and the SNM within 1.4 mV. The sleep and proof decks pin their cells and latches the same way.
 
 Column one track wider than the cell
 ------------------------------------
