@@ -51,7 +51,7 @@ One bit column is drawn (layout/, gdstk): sixteen cells at a 3.95 um pitch, the 
 | wake_to_read_fast (stretch) | at most 10 ns | 18.06 ns | ss | schematic, extracted column | missed |
 | sleep_ratio (stretch) | at most 25 % | 58.3 % | ff (50.2 % fs, 26.7 % sf, 21.0 % tt, 16.7 % ss) | schematic, extracted column | met at tt and ss, missed at ff, fs and sf |
 
-The figures are from the clean-clone `.ci/run` of 2026-12-25 on commit 135755e, whose macro sign-off ended SIGNOFF OPEN with only the pending parts open. "Schematic, extracted column" means that every block is simulated from its schematic except the drawn column, which is Magic's extraction with capacitance. The drawn column's own configuration (DRC in KLayout and Magic, LVS in netgen, extraction, its rows and its layout fault) ended SIGNOFF PASS in the same run, and the planted length slip in the read wordline driver failed read_access as it should.
+The figures are from the clean-clone `.ci/run` of 2026-12-25 on commit 0d866c8 (the same figures as on 135755e), whose macro sign-off ended SIGNOFF OPEN with only the pending parts open. "Schematic, extracted column" means that every block is simulated from its schematic except the drawn column, which is Magic's extraction with capacitance. The drawn column's own configuration (DRC in KLayout and Magic, LVS in netgen, extraction, its rows and its layout fault) ended SIGNOFF PASS in the same run, and the planted length slip in the read wordline driver failed read_access as it should.
 
 The sleep current at ff is 87 nA against 11.4 uA before the periphery moved to pfet_01v8_hvt, and VVSS sleeps at 242 to 476 mV over the corners. The proof also prints `wake_run2_ns`, the wake-to-read of a release exactly t_WS before the serving edge: 6.03 to 7.96 ns over the five corners, against 16.03 to 18.06 ns for the worst permitted release. The release sweep (runs/2026-12-25-release-sweep.md) moved SLEEP's fall over one clock period in 0.5 ns steps at ss, fs and sf: every fall at least t_WS before an edge was served at that edge, every later one at the next edge or already at the first, and the worst wake-to-read was 17.12 ns. The crossings of the ranges (runs/2026-12-25-crossings.md) found no miss. The sleep current by block is in runs/2026-12-25-sleep-by-block.md and doc/design_notes.rst.
 
@@ -74,7 +74,7 @@ The tests and the sign-off, the command that .ci/run calls after it has installe
 | Pin | Direction | Description |
 |---|---|---|
 | CLK | input | clock, 100 MHz, rising edge active |
-| RST_N | input | asynchronous reset of the logic, active low; the macro resets into sleep |
+| RST_N | input | asynchronous reset of the logic, active low; the macro resets into sleep and clears its address and data registers. It must not fall while a wordline is open (from the edge of an access until about 2 ns after CLK falls), or the cleared address can write zeros into word 0 |
 | SLEEP | input | retention request, sampled at the rising edge; its fall turns the footer on at once |
 | RE, WE | input | read and write enables, one access a cycle; both high performs no access |
 | A[3:0] | input | word address |
@@ -103,16 +103,16 @@ Synchronous inputs are set up before the rising edge. SLEEP's fall has a mandato
 
 ## CI time
 
-CI builds the tables, the logic netlist, the sizes and the column's layout, runs the Python tests, signs off the drawn column and then the macro with `signoff run -j 6`. At most six simulations run at once, because every whole-macro run holds about 3 GB. The clean-clone `.ci/run` of 2026-12-25 (commit 135755e, 8 cores, `../shared` beside the clone) took 52.5 minutes and 293 CPU minutes. That is within CI's 120 minutes but over the 45 minutes that this stage aimed at, and over the 30 minutes that CI aims at. The build and tests took about 4 minutes and the column's sign-off under one. The macro's benches, with each run's time taken from its own run folder while six ran at once:
+CI builds the tables, the logic netlist, the sizes and the column's layout, runs the Python tests, signs off the drawn column and then the macro with `signoff run -j 6`. At most six simulations run at once, because every whole-macro run holds about 3 GB. The clean-clone `.ci/run` of 2026-12-25 (commit 0d866c8, 8 cores, `../shared` beside the clone) took 38.3 minutes and 210 CPU minutes, within the 45 minutes that this stage aimed at but over the 30 minutes that CI aims at. The build, the tests and the column's sign-off took 3.3 minutes, the macro's benches 34.0 minutes and its planted fault 61 s. The macro's benches, with each run's time taken from its own run folder while six ran at once:
 
 | Bench | Runs | Minutes in all | One run |
 |---|---:|---:|---|
-| proof | 5 | 98.8 | 19 to 22 min |
-| hold | 100 | 109.5 | 39 to 159 s |
-| read | 52 | 62.0 | 62 to 82 s |
-| sleep | 5 | 7.2 | 73 to 100 s |
-| sense | 5 | 4.1 | 44 to 58 s |
-| power | 1 | 2.2 | 132 s |
-| column_read (column) | 50 | 2.4 | 2 to 4 s |
+| proof | 5 | 92.4 | 17.7 to 20.4 min |
+| read | 52 | 54.8 | 58 to 79 s |
+| hold | 100 | 43.6 | 22 to 37 s |
+| sense | 5 | 3.8 | 39 to 47 s |
+| sleep | 5 | 3.7 | 43 to 45 s |
+| power | 1 | 2.1 | 124 s |
+| column_read (column) | 50 | 1.8 | 2 to 4 s |
 
-The planted faults added 71 s. About 17 s of every whole-macro run goes to expanding the kit's 4300 transistor subcircuits, and the hold bench's operating point of the sleeping macro takes most of the rest of its run. What was tried to shorten CI is in doc/design_notes.rst.
+About 13 to 17 s of every whole-macro run goes to expanding the kit's 4300 transistor subcircuits. The hold runs were 39 to 159 s before the sleeping macro's cells were pinned by switches instead of `.ic`. What was tried to shorten CI is in doc/design_notes.rst.
