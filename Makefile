@@ -3,7 +3,7 @@
 JOBS ?= $(shell nproc)
 SIZED_BLOCKS := bitcell8t write_driver sense_amp row_decoder timer sleep_footer
 
-.PHONY: all sizes netlists benches test proof signoff sleep-by-block crossings release-sweep check clean
+.PHONY: all sizes netlists benches test proof signoff sleep-by-block crossings release-sweep datasheet-plots check clean
 
 all: tables logic sizes netlists benches layout
 
@@ -39,6 +39,10 @@ crossings: all
 
 release-sweep: all
 	python3 -m benches.sweeps release-sweep --jobs 6
+
+# the datasheet's curves, from the run folders of the last macro sign-off (make check or signoff)
+datasheet-plots:
+	python3 -m benches.datasheet_plots
 
 signoff: all
 	signoff run -j 6 signoff/column.toml

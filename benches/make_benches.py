@@ -69,6 +69,8 @@ def read_bench():
             sign = f"rbl{column}_{label} - vref_{label}" if bit(value, column) else f"vref_{label} - rbl{column}_{label}"
             control += [f"let swing = {sign}", "if swing lt margin", "  let margin = swing", "end"]
     control += [
+        "* traces for the datasheet",
+        "wrdata read_trace.txt v(clk) v(xdut.se) v(xdut.rbl_0) v(vref) v(q_0)",
         "let access_ns = access * 1e9",
         "let margin_mv = margin * 1000",
         'echo "access_ns = $&access_ns"',

@@ -164,3 +164,13 @@ CI time over its aim
 --------------------
 
 The first landing's clean-clone CI took 77.5 minutes. Three changes were tried against it, with no row, corner or sample dropped. Skipping plain Newton and stepping gmin by 100 halved a nominal hold run (97 to 35 s at tt), but in the first clean-clone run of this change three tt mismatch samples stayed in gmin stepping past the bench's ten minutes and a fourth took 590 s, so the gmin factor is back at its default (``noopiter`` alone converged on those samples in 57 s, with the same VVSS). A 1 ns step cap in the proof took a proof run at tt from 21.4 to 16.1 minutes with the same figures, and 5 ns gave no more (15.9 minutes), because the active cycles set the steps. A 200 ps step cap in the read bench saved about 10% but moved the read margin by 11 mV and the access by 1%, so it was not kept. About 17 s of every whole-macro run is spent expanding the kit's 4300 transistor subcircuits (the model files themselves load in 0.3 s), and a proof run takes 19 to 22 minutes when six runs share the machine. The README's CI section gives the time that results.
+
+Address and data unknown after reset
+------------------------------------
+
+The reset test (tb/reset_tb.sv) found ADDR and DIN unknown after a reset with the clock stopped, because their registers had no reset. They are harmless there, since RDEN, WREN and WEN are low, but they are outputs of the logic and the reset test counts them. The address, data and enable registers now clear on RST_N. The clear brings a rule for the user: RST_N must not fall while a wordline is open, because the cleared address reaches the rows before CLKD closes the clock gates, and a write would then put zeros into word 0. Closing the wordline enables with AWAKE as well was considered and dropped, because that path is longer than the address's path from its register to the rows.
+
+Clock gate enables late against CLKD in the stock flow
+------------------------------------------------------
+
+The stock OpenROAD flow (flow/run.py) routes the logic without violations but finds -1.30 ns of setup slack at the slow corner and -0.26 ns at the fast one. The path is the clock tree (0.50 ns at ss), AWAKE's clock-to-output (0.88 ns) and the AND gate into the clock gate's enable (0.31 ns), against CLKD, which the timer raises 0.80 ns after CLK at ss (simulated on the timer alone). The transistor benches do not see it, because they drive the logic's flops straight from the CLK pin's buffer, with no tree. Hold on WAKE_DONE into AWAKE misses by 13 ps at both corners. Neither is fixed yet: the gate enables need a shorter path (straight from flops) or the timer a clock from a leaf of the tree, and both rows stay in the pending list.

@@ -40,11 +40,21 @@ module smidge8t_ctrl (
   logic write_driver_on;
 
   // Input registers
-  always_ff @(posedge CLK) begin
-    ADDR <= A;
-    DIN  <= D;
-    rd_q <= RE & ~WE;
-    wr_q <= WE & ~RE;
+  // The clear gives the decoder and the write drivers known inputs after a reset with the clock
+  // stopped. A reset must not fall while a wordline is open, because the cleared address would
+  // then reach the rows before CLKD closes the clock gates.
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      ADDR <= '0;
+      DIN  <= '0;
+      rd_q <= 1'b0;
+      wr_q <= 1'b0;
+    end else begin
+      ADDR <= A;
+      DIN  <= D;
+      rd_q <= RE & ~WE;
+      wr_q <= WE & ~RE;
+    end
   end
 
   // Sleep state

@@ -1,0 +1,46 @@
+# smidge8t_ctrl through the stock OpenROAD flow, sky130hd
+
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = smidge8t_ctrl
+export DESIGN_NICKNAME = smidge8t_ctrl
+export PLATFORM = sky130hd
+
+# The flow's own synthesis reads the RTL as well, but maps it differently. We give it the
+# netlist of syn/synth.tcl, whose cell checks it has passed, so that the routed logic keeps the
+# mapping that the logic benches were written against.
+export SYNTH_NETLIST_FILES = $(PROJECT_DIR)/build/logic/smidge8t_ctrl.v
+
+# SDC_FILE is gone by the later stages, so flow/post_cts.tcl and flow/timing.tcl read the
+# constraints under a name of their own.
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+export FLOW_SDC = $(FLOW_DIR)/constraint.sdc
+
+# Corners, as the project's ss (1.62 V, -40 C) and ff (1.98 V, 100 C)
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
+
+# Floorplan
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 5 5 55 55
+export PLACE_DENSITY = 0.45
+
+# The hand-picked drivers and clock gates must stay as simulated, and the ports of this block
+# are nets inside the macro, so they get no extra buffers.
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_cells.tcl
+export DONT_BUFFER_PORTS = 1
+
+# Only CLK gets a tree. CLKD reaches its two clock gates straight from the timer, and the
+# gated clocks leave through their own drivers.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets CLK
+
+# Repair
+export HOLD_SLACK_MARGIN = 0.05
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+
+# Routed netlist for the transistor benches
+export CDL_FILE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl

@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Routes smidge8t_ctrl with the stock OpenROAD flow and prints its violations and worst slacks."""
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FLOW = ROOT / "flow"
+WORK = ROOT / "build" / "flow"
+NETLIST = ROOT / "build" / "logic" / "smidge8t_ctrl.v"
+DESIGN = "smidge8t_ctrl"
+PLATFORM = "sky130hd"
+CORNERS = ("slow", "fast")
+
+ROUTE_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
+SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.M)
+
+
+class FlowError(Exception):
+    pass
+
+
+# Reports
+
+def route_violations(path):
+    """Routing violations left by detailed routing plus nets that break the antenna rule."""
+    try:
+        metrics = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise FlowError(f"{path}: routing metrics not found") from None
+    except json.JSONDecodeError as error:
+        raise FlowError(f"{path}: routing metrics are not JSON ({error})") from None
+    total = 0
+    for key in ROUTE_KEYS:
+        value = metrics.get(key) if isinstance(metrics, dict) else None
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise FlowError(f"{path}: no count under {key}")
+        total += value
+    return total
+
+
+def worst_slacks(path):
+    """Setup and hold slack (ns) from one corner's report_worst_slack lines."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise FlowError(f"{path}: timing report not found") from None
+    found = {}
+    for kind, value in SLACK_LINE.findall(text):
+        if kind in found:
+            raise FlowError(f"{path}: worst slack {kind} is reported twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise FlowError(f"{path}: worst slack {kind} reads '{value}'") from None
+        if not math.isfinite(number) or abs(number) > 1e3:
+            raise FlowError(f"{path}: worst slack {kind} reads '{value}', no path was timed")
+        found[kind] = number
+    missing = [kind for kind in ("max", "min") if kind not in found]
+    if missing:
+        raise FlowError(f"{path}: no worst slack {' or '.join(missing)}")
+    return {"setup": found["max"], "hold": found["min"]}
+
+
+# Flow
+
+def orfs(*targets, log, **variables):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise FlowError("FLOW_HOME is not set")
+    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={WORK}", "NUM_CORES=1"]
+    command += [f"{name}={value}" for name, value in variables.items()]
+    with open(log, "w") as output:
+        result = subprocess.run(command + list(targets), stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise FlowError(f"{' '.join(targets)} failed, see {log}")
+
+
+def run():
+    if not NETLIST.is_file():
+        raise FlowError(f"{NETLIST} not found, run make logic first")
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
+    results = WORK / "results" / PLATFORM / DESIGN / "base"
+    logs = WORK / "logs" / PLATFORM / DESIGN / "base"
+
+    orfs("finish", log=WORK / "finish.log")
+    orfs(str(results / "6_final.cdl"), log=WORK / "cdl.log")
+
+    slacks = {}
+    for corner in CORNERS:
+        stem = f"timing_{corner}"
+        orfs("run", log=WORK / f"{stem}.make.log", RUN_SCRIPT=FLOW / "timing.tcl", RUN_LOG_NAME_STEM=stem,
+             FLOW_CORNER=corner)
+        slacks[corner] = worst_slacks(logs / f"{stem}.log")
+
+    violations = route_violations(logs / "5_2_route.json")
+    return violations, slacks
+
+
+def figures(violations, slacks):
+    """The bench's figures, the worst of each slack over the corners."""
+    if not slacks:
+        raise FlowError("no corner was timed")
+    return {
+        "violations": violations,
+        "setup_slack_ns": min(slack["setup"] for slack in slacks.values()),
+        "hold_slack_ns": min(slack["hold"] for slack in slacks.values()),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args(argv)
+    start = time.monotonic()
+    try:
+        violations, slacks = run()
+        results = figures(violations, slacks)
+    except FlowError as error:
+        print(f"run.py: error: {error}", file=sys.stderr)
+        return 1
+    for corner, slack in slacks.items():
+        print(f"{corner} corner: setup slack {slack['setup']:.3f} ns, hold slack {slack['hold']:.3f} ns")
+    print(f"flow and timing took {time.monotonic() - start:.0f} s")
+    print(f"violations = {results['violations']}")
+    print(f"setup_slack_ns = {results['setup_slack_ns']:.3f}")
+    print(f"hold_slack_ns = {results['hold_slack_ns']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Real-number model of the smidge8t macro and its block runs."""
