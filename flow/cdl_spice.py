@@ -9,10 +9,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from syn.netlist_spice import Names, spice_name, wrap  # noqa: E402
+
 TOP = "smidge8t_ctrl"
 KIT_CDL = Path("sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl")
 SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
-NAMES_PER_LINE = 10
 
 
 class NetlistError(Exception):
@@ -60,26 +63,6 @@ def kit_cells(text, source):
     return cells
 
 
-def spice_name(name):
-    match = re.fullmatch(r"(.*)\[(\d+)\]", name)
-    if match:
-        name = f"{match.group(1)}_{match.group(2)}"
-    return re.sub(r"[^A-Za-z0-9_]", "_", name)
-
-
-class Names:
-    def __init__(self):
-        self.taken = set()
-
-    def claim(self, name):
-        candidate = name
-        suffix = 1
-        # ngspice folds case, so names are compared in lower case.
-        while candidate.lower() in self.taken:
-            suffix += 1
-            candidate = f"{name}_{suffix}"
-        self.taken.add(candidate.lower())
-        return candidate
 
 
 def read_cdl(text, source):
@@ -158,10 +141,6 @@ def convert(text, source, order, cells):
         lines.append(" ".join([label, *map(net, nodes), cell]))
     return lines, dropped
 
-
-def wrap(words):
-    rows = [words[start:start + NAMES_PER_LINE] for start in range(0, len(words), NAMES_PER_LINE)]
-    return [" ".join(rows[0])] + ["+ " + " ".join(row) for row in rows[1:]]
 
 
 def write_spice(lines, dropped, order, source, output):
