@@ -29,7 +29,7 @@ Findings of the first review
      - In 1 us of sleep the array leaks so little when cold that VVSS barely rises, so the proof never wakes from a lowered supply.
      - medium
      - Run 2 of the proof starts from the DC solution of the sleeping macro with VVSS at its clamp level.
-     - Proof bench run 2 checks VVSS against its DC level at release. The planted fault that removes the asynchronous term of FOOTER_ON is not built yet and is listed.
+     - Proof bench run 2 checks VVSS against its DC level at release. The planted fault that removes the asynchronous term of FOOTER_ON and must move wake_read_ns at ss is not built and is in the pending list. The logic bench caught that slip in a scratch copy (452 failures), but the planted logic fault is the clock gates without AWAKE.
    * - O4
      - A checkerboard holds two distinct words, so address aliasing and crossed bits pass.
      - high
@@ -102,7 +102,7 @@ Cases of the second review
      - The routed clock tree delays the registers but not CLKD, so a clock gate can latch a stale enable or a write can land on the previous address.
      - high
      - The flow must take CLKD from a leaf of the routed clock tree, constrain it with the timer's simulated delay at each corner, and the transistor benches must then simulate the routed netlist.
-     - Not built yet. The flow is a later part, and this rule is part of its description in the pending list.
+     - The flow (flow/run.py) constrains CLKD as a clock with the timer's simulated delay at each corner (0.80 ns at ss, 0.46 ns at ff). It finds -1.30 ns of setup slack at ss into the clock gates' enables, so the failing case is real once a tree is built. The rows flow_setup_slack and flow_hold_slack stay pending, and the transistor benches do not yet simulate the routed netlist.
    * - 2
      - A release of SLEEP inside the AWAKE flop's setup window makes WAKE_DONE change at the edge, and the flop can go metastable.
      - high

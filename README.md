@@ -37,25 +37,29 @@ One bit column is drawn (layout/, gdstk): sixteen cells at a 3.95 um pitch, the 
 |---|---|---|---|---|---|
 | function_tt, wrong bits over the proof | 0 bits | 0 | tt | schematic, extracted column | met |
 | function, the same at every corner | 0 bits | 0 | all five | schematic, extracted column | met |
-| wake_to_read, worst permitted release | at most 20 ns | 18.06 ns | ss | schematic, extracted column | met |
+| wake_to_read, worst permitted release | at most 20 ns | 18.28 ns | ss | schematic, extracted column | met |
 | read_access, CLK to Q | at most 5 ns | 4.00 ns | ss, -40 C (3.80 ns at 100 C) | schematic, extracted column | met |
-| read_margin, 10 mismatch samples a corner | at least 120 mV | 326 mV | sf, sample 1 | schematic, extracted column | met |
+| read_margin, 10 mismatch samples a corner | at least 120 mV | 328 mV | sf, sample 4 | schematic, extracted column | met |
 | column_read_margin, the column alone, 10 samples | at least 120 mV | 335 mV | tt, sample 6 | extracted column | met |
 | column_read_margin_corners (own row), 10 samples a corner | at least 120 mV | 332 mV | ss, sample 7 | extracted column | met |
-| hold_margin, 20 mismatch samples a corner | at least 120 mV | 303 mV | fs, sample 2 | schematic test cell, VVSS from the macro with the extracted column | met |
+| hold_margin, 20 mismatch samples a corner | at least 120 mV | 312 mV | fs, sample 9 | schematic test cell, VVSS from the macro with the extracted column | met |
 | sleep_current | at most 8 uA | 0.087 uA | ff | schematic, extracted column | met |
-| active_power | at most 1 mW | 0.494 mW | tt | schematic, extracted column | met |
+| active_power | at most 1 mW | 0.491 mW | tt | schematic, extracted column | met |
 | vref_kick (own row), sixteen sense amplifiers | at most 30 mV | 24.1 mV | ff | schematic | met |
-| model_access | within 15 % | none | | model | not built, pending |
-| logic_bench, logic_reset, flow rows | | none | | | not built, pending |
-| wake_to_read_fast (stretch) | at most 10 ns | 18.06 ns | ss | schematic, extracted column | missed |
-| sleep_ratio (stretch) | at most 25 % | 58.3 % | ff (50.2 % fs, 26.7 % sf, 21.0 % tt, 16.7 % ss) | schematic, extracted column | met at tt and ss, missed at ff, fs and sf |
+| model_access, model against transistors | within 15 % | 1.98 % | ff | model, schematic with extracted column | met |
+| logic_bench, failed checks | 0 | 0 | | model | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | RTL, Icarus | met |
+| flow_violations | 0 | 0 | | routed logic | met |
+| flow_setup_slack | at least 0 ns | -1.30 ns | slow | routed logic | missed, pending |
+| flow_hold_slack | at least 0 ns | -0.013 ns | slow and fast | routed logic | missed, pending |
+| wake_to_read_fast (stretch) | at most 10 ns | 18.28 ns | ss | schematic, extracted column | missed |
+| sleep_ratio (stretch) | at most 25 % | 57.9 % | ff (53.2 % fs, 26.3 % sf, 20.8 % tt, 18.7 % ss) | schematic, extracted column | met at tt and ss, missed at ff, fs and sf |
 
-The figures are from the clean-clone `.ci/run` of 2026-12-25 on commit 0d866c8 (the same figures as on 135755e), whose macro sign-off ended SIGNOFF OPEN with only the pending parts open. "Schematic, extracted column" means that every block is simulated from its schematic except the drawn column, which is Magic's extraction with capacitance. The drawn column's own configuration (DRC in KLayout and Magic, LVS in netgen, extraction, its rows and its layout fault) ended SIGNOFF PASS in the same run, and the planted length slip in the read wordline driver failed read_access as it should.
+The figures are from the clean-clone `.ci/run` of 2026-12-25 on commit eb724c6 (39.9 minutes), whose macro sign-off ended SIGNOFF OPEN with only the pending rows open. doc/datasheet.md gives every figure at every corner. "Schematic, extracted column" means that every block is simulated from its schematic except the drawn column, which is Magic's extraction with capacitance. The drawn column's own configuration (DRC in KLayout and Magic, LVS in netgen, extraction, its rows and its layout fault) ended SIGNOFF PASS in the same run, and the three planted faults of the macro failed their rows as they should: a length slip in the read wordline driver and one in the sense-enable chain (read_access), and the clock gates without AWAKE (logic_bench).
 
-The sleep current at ff is 87 nA against 11.4 uA before the periphery moved to pfet_01v8_hvt, and VVSS sleeps at 242 to 476 mV over the corners. The proof also prints `wake_run2_ns`, the wake-to-read of a release exactly t_WS before the serving edge: 6.03 to 7.96 ns over the five corners, against 16.03 to 18.06 ns for the worst permitted release. The release sweep (runs/2026-12-25-release-sweep.md) moved SLEEP's fall over one clock period in 0.5 ns steps at ss, fs and sf: every fall at least t_WS before an edge was served at that edge, every later one at the next edge or already at the first, and the worst wake-to-read was 17.12 ns. The crossings of the ranges (runs/2026-12-25-crossings.md) found no miss. The sleep current by block is in runs/2026-12-25-sleep-by-block.md and doc/design_notes.rst.
+The sleep current at ff is 87 nA against 11.4 uA before the periphery moved to pfet_01v8_hvt, and VVSS sleeps at 242 to 476 mV over the corners. The proof also prints `wake_run2_ns`, the wake-to-read of a release exactly t_WS before the serving edge: 6.09 to 8.25 ns over the five corners, against 16.09 to 18.28 ns for the worst permitted release. The release sweep (runs/2026-12-25-release-sweep.md) moved SLEEP's fall over one clock period in 0.5 ns steps at ss, fs and sf: every fall at least t_WS before an edge was served at that edge, every later one at the next edge or already at the first, and the worst wake-to-read was 17.12 ns. The crossings of the ranges (runs/2026-12-25-crossings.md) found no miss. The sleep current by block is in runs/2026-12-25-sleep-by-block.md and doc/design_notes.rst.
 
-The model, the logic's bench, reset test and flow, the second circuit fault, the logic fault and the datasheet stand in the pending list, signoff/pending.
+The flow's two slack rows, the routed netlist in the transistor benches and a proof-level fault on FOOTER_ON's asynchronous term stand in the pending list, signoff/pending.
 
 ## Getting started
 
@@ -95,9 +99,12 @@ Synchronous inputs are set up before the rising edge. SLEEP's fall has a mandato
 | blocks/ | hand-written block netlists; column.spice and smidge8t.spice are typed out by blocks/make_top.py |
 | layout/ | gdstk scripts of the bit column (`make layout`, build/gds/column.gds) and its picture (`make layout-picture`, doc/column_layout.png) |
 | rtl/, syn/ | control logic in SystemVerilog, Yosys script and SPICE export (`make logic`) |
-| benches/ | ngspice decks, mostly typed out by benches/make_proof.py and benches/make_benches.py (sense.sp and column_read.sp are hand-written), the hold margin script, the sleep current by block (`make sleep-by-block`) and the crossings and release sweep (`make crossings`, `make release-sweep`) |
+| model/ | the real-number SystemVerilog model of the macro, the script that takes its parameters from block runs at a corner, and the model bench that compares it with the transistors |
+| tb/ | the logic's self-checking testbench around the model and its reset test, in Icarus (`python3 tb/run.py`) |
+| flow/ | the stock OpenROAD flow on the logic (`python3 flow/run.py`, work in build/flow), its constraints, and the export of the routed netlist to SPICE (flow/flow.mk, not yet used by the benches) |
+| benches/ | ngspice decks, mostly typed out by benches/make_proof.py and benches/make_benches.py (sense.sp and column_read.sp are hand-written), the hold margin script, the sleep current by block (`make sleep-by-block`), the crossings and release sweep (`make crossings`, `make release-sweep`) and the datasheet's curves (`make datasheet-plots`) |
 | signoff/ | sign-off configurations of the macro and the drawn column, the copies of the locked limits and the pending list |
-| doc/ | design review table, design notes and the column's layout picture |
+| doc/ | the datasheet and its curves, the design review table, the design notes and the column's layout picture |
 | runs/ | records of runs made outside CI, with their dates |
 | tests/ | Python tests; inputs written by the project are in tests/cases, the planted faults in tests/faults |
 
