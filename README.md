@@ -122,4 +122,4 @@ CI builds the tables, the logic netlist, the sizes and the column's layout, runs
 | power | 1 | 2.1 | 124 s |
 | column_read (column) | 50 | 1.8 | 2 to 4 s |
 
-About 13 to 17 s of every whole-macro run goes to expanding the kit's 4300 transistor subcircuits. The hold runs were 39 to 159 s before the sleeping macro's cells were pinned by switches instead of `.ic`. What was tried to shorten CI is in doc/design_notes.rst.
+The later clean-clone run on eb724c6, which adds the model bench (5 runs), the logic's two benches, the flow (one run of about 130 s) and two more faults, took 39.9 minutes and 221 CPU minutes. About 13 to 17 s of every whole-macro run goes to expanding the kit's 4300 transistor subcircuits. The hold runs were 39 to 159 s before the sleeping macro's cells were pinned by switches instead of `.ic`. What was tried to shorten CI is in doc/design_notes.rst.
