@@ -3,12 +3,13 @@
 JOBS ?= $(shell nproc)
 SIZED_BLOCKS := bitcell8t write_driver sense_amp row_decoder timer sleep_footer
 
-.PHONY: all sizes netlists benches test proof signoff sleep-by-block crossings release-sweep datasheet-plots check clean
+.PHONY: all sizes netlists benches test proof signoff sleep-by-block crossings release-sweep footer-fault datasheet-plots flow-delays check clean
 
 all: tables logic sizes netlists benches layout
 
 include gmid/tables.mk
 include syn/logic.mk
+include flow/flow.mk
 include layout/layout.mk
 
 # block sizes from the gm/ID tables
@@ -39,6 +40,14 @@ crossings: all
 
 release-sweep: all
 	python3 -m benches.sweeps release-sweep --jobs 6
+
+# outside CI: a wake at ss with FOOTER_ON's asynchronous term removed in a patched copy
+footer-fault: all
+	python3 -m benches.sweeps footer-fault --jobs 2
+
+# the timer and predecode delays that flow/constraint.sdc gives the flow, at ss and ff
+flow-delays: all
+	python3 flow/delays.py --jobs 2
 
 # the datasheet's curves, from the run folders of the last macro sign-off (make check or signoff)
 datasheet-plots:

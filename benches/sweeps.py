@@ -1,8 +1,9 @@
-"""Crossings and the release sweep: runs outside CI, recorded in runs/ with the date."""
+"""Crossings, the release sweep and the footer fault: runs outside CI, recorded in runs/ with the date."""
 
 import argparse
 import datetime
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +13,8 @@ COLUMN = "benches/sweeps_column.toml"
 CROSSINGS = ["fs_cold", "sf_cold", "ff_low", "ss_rc_low", "ff_rc_high"]
 RELEASE_CORNERS = ["ss", "fs", "sf"]
 RELEASE_LEADS_NS = [step / 2 for step in range(1, 21)]
+FOOTER_PATCH = Path("tests/faults/footer_without_async.patch")
+FOOTER_CORNER = "ss"
 
 # the figures each bench prints, in the order recorded
 FIGURES = {
@@ -58,13 +61,13 @@ def run_figures(folder, bench):
     return found, missing
 
 
-def simulate(config, benches, corners, out, jobs, at=None):
+def simulate(config, benches, corners, out, jobs, at=None, cwd=None):
     command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "--samples", "0",
                "-j", str(jobs), "--out", str(out)]
     if at:
         command += ["--at", at]
     print(" ".join(command), flush=True)
-    result = subprocess.run(command, capture_output=True, text=True)
+    result = subprocess.run(command, capture_output=True, text=True, cwd=cwd)
     return command, result
 
 
@@ -120,12 +123,38 @@ def release_sweep(jobs):
     return record("release-sweep", "SLEEP release swept over one clock period", [(command, result, table(out, ["wake"]))])
 
 
+def patched_copy(patch, folder):
+    """A copy of the project with a planted bug, its logic rebuilt and its drawn column copied."""
+    shutil.rmtree(folder, ignore_errors=True)
+    shutil.copytree(".", folder, ignore=shutil.ignore_patterns(".git", "build", "runs"))
+    shutil.copytree("build/gds", Path(folder) / "build" / "gds")
+    for step in (["patch", "-p1", "-i", str(Path(patch).resolve())], ["make", "logic"]):
+        result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise RecordError(f"{' '.join(step)} failed in {folder}: {(result.stdout + result.stderr).strip()[-400:]}")
+
+
+def footer_fault(jobs):
+    out = Path("build/footer_fault")
+    base = out / "base"
+    copy = out / "patched"
+    sections = []
+    command, result = simulate(MACRO, ["wake"], [FOOTER_CORNER], base.resolve(), jobs)
+    sections.append((command, result, table(base, ["wake"])))
+    patched_copy(FOOTER_PATCH, copy)
+    command, result = simulate(MACRO, ["wake"], [FOOTER_CORNER], (out / "patched_runs").resolve(), jobs, cwd=copy)
+    note = f"In a copy of the project in {copy} with {FOOTER_PATCH} applied and its logic rebuilt:"
+    sections.append((command, result, [note, "", *table(out / "patched_runs", ["wake"])]))
+    return record("footer-fault", "SLEEP released t_WS before the edge at ss, with and without FOOTER_ON's "
+                  "asynchronous term", sections)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["crossings", "release-sweep"])
+    parser.add_argument("what", choices=["crossings", "release-sweep", "footer-fault"])
     parser.add_argument("--jobs", type=int, default=6)
     arguments = parser.parse_args(argv)
-    {"crossings": crossings, "release-sweep": release_sweep}[arguments.what](arguments.jobs)
+    {"crossings": crossings, "release-sweep": release_sweep, "footer-fault": footer_fault}[arguments.what](arguments.jobs)
 
 
 if __name__ == "__main__":

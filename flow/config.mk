@@ -33,11 +33,17 @@ export PLACE_DENSITY = 0.45
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_cells.tcl
 export DONT_BUFFER_PORTS = 1
 
-# Only CLK gets a tree. CLKD reaches its two clock gates straight from the timer, and the
-# gated clocks leave through their own drivers.
+# No net gets a tree. CLK reaches the registers and the timer through the hand-placed clock root,
+# CLKD reaches its two clock gates straight from the timer, and the gated clocks leave through
+# their own drivers.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets CLK
+export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
 
 # Repair
+# Hold repair must not use dlygate4sd3_1. Its pfet_01v8_hvt of W = 0.42 um and L = 0.5 um falls in
+# a model bin whose Pclm is negative at ss, and in ngspice that device leaks 18 nA when off at
+# -40 C, against 2 pA in the bins beside it, which would put 0.4 uA of false leakage into sleep.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
 export HOLD_SLACK_MARGIN = 0.05
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl

@@ -4,20 +4,22 @@ set period 10.0
 set derate 0.05
 set wake_setup 4.0
 set footer_on 0.8
-set predecode 0.4
 set decoder_step 0.6
 
-# Timer
-# CLK to CLKD (ns) for each edge, the 20 to 80 % edges on CLK and CLKD, and SLEEP to WAKE_DONE,
-# from ngspice runs of blocks/timer.spice alone: CLK through a kit buf_8 with the tree's root
-# buffer on it, SLEEP through a kit buf_2, two clock gates and 5 fF on CLKD. Slow is ss at
-# 1.62 V and -40 C, fast is ff at 1.98 V and 100 C.
-set timer_rise [dict create slow 0.799 fast 0.459]
-set timer_fall [dict create slow 0.962 fast 0.513]
-set clk_edge [dict create slow 0.028 fast 0.019]
-set clkd_edge [dict create slow 0.039 fast 0.025]
-set wake_rise [dict create slow 3.169 fast 1.809]
+# Timer and predecode
+# Written by flow/delays.py (make flow-delays) from ngspice runs at ss (1.62 V, -40 C, slow) and
+# ff (1.98 V, 100 C, fast), in ns. The timer runs give CLK to CLKD for each edge, the 20 to 80 %
+# edges on CLK and CLKD, and SLEEP to WAKE_DONE, with CLK through a kit buf_8 into the logic's
+# clock root and its registers, and two clock gates on CLKD. The predecode is ADDR to the
+# predecoded lines at the row NAND3 gates, the slower of the line that rises and the line that
+# falls, with the address from kit dfrtp_1 registers.
+set timer_rise [dict create slow 1.071 fast 0.610]
+set timer_fall [dict create slow 1.295 fast 0.689]
+set clk_edge [dict create slow 0.025 fast 0.018]
+set clkd_edge [dict create slow 0.039 fast 0.026]
+set wake_rise [dict create slow 3.168 fast 1.809]
 set wake_fall [dict create slow 0.179 fast 0.097]
+set predecode [dict create slow 0.339 fast 0.176]
 
 # Corner of the session
 # The stock flow loads both corners in one session. There minimum delays take the fast corner's
@@ -39,11 +41,10 @@ if {[info exists ::flow_corner]} {
 create_clock -name clk -period $period [get_ports CLK]
 set_input_transition [dict get $clk_edge $timer] [get_ports CLK]
 
-# CLKD is CLK delayed by the analog timer, which takes CLK from the macro pin ahead of this
-# block's clock tree. We constrain it as a clock of its own whose source latency is the timer's
-# simulated delay, rather than feed the timer from a leaf of the tree. That keeps the ports of
-# smidge8t_ctrl and the timer's input as the transistor benches simulate them, and the tree's
-# insertion delay to the registers counts against the clock gates' setup to CLKD.
+# CLKD is the clock root's output, CLKT, delayed by the analog timer. Outside this block the
+# timer cannot be traced, so CLKD is a clock of its own whose source latency is the simulated
+# delay from CLK, clock root included. The registers see the same root through propagation, so
+# CLKD's lag behind their clock is the timer's alone, as in the transistor benches.
 create_clock -name clkd -period $period [get_ports CLKD]
 set_clock_latency -source -rise [dict get $timer_rise $timer] [get_clocks clkd]
 set_clock_latency -source -fall [dict get $timer_fall $timer] [get_clocks clkd]
@@ -64,9 +65,10 @@ set_clock_uncertainty -from [get_clocks clk] -to [get_clocks {clkd rden wren}] $
 set_clock_uncertainty -from [get_clocks {clkd rden wren}] -to [get_clocks clk] $timer_derate
 
 # Same-edge checks
-# CLKD and the wordline enables rise within a period of CLK, so what the registers launch at an
-# edge must reach the clock gates and the decoder at that edge's CLKD, not a period later.
-set_multicycle_path -setup 0 -from [get_clocks clk] -to [get_clocks {clkd rden wren}]
+# CLKD and the wordline enables rise within a period of CLK, so what the registers launch at a
+# rising edge must reach the decoder at that edge's CLKD, not a period later. The enable latches
+# open at the falling edge, and what they pass is due at the next CLKD, which is the default.
+set_multicycle_path -setup 0 -rise_from [get_clocks clk] -to [get_clocks {clkd rden wren}]
 set_multicycle_path -setup 0 -rise_from [get_clocks clkd] -to [get_clocks {rden wren}]
 
 # Drivers and loads
@@ -110,12 +112,11 @@ set_output_delay -clock clk -max [expr {$wake_setup - $footer_on}] [get_ports {F
 set_output_delay -clock clk -min 0 [get_ports FOOTER_ON]
 
 # Array side
-# ADDR must settle through the predecode (inverter, NAND2 and line driver, about 0.35 ns at ss
-# from the gate-delay table) before a wordline enable reaches the row NAND3, and DIN through the
-# write driver's inverter before WEN, which rises with WREN. Precharge must be off before the
-# wordline rises, within the decoder's step of the read budget after RDEN or WREN.
-set_output_delay -clock rden -max $predecode [get_ports {ADDR[*]}]
-set_output_delay -clock wren -max $predecode -add_delay [get_ports {ADDR[*]}]
+# ADDR must settle through the predecode before a wordline enable reaches the row NAND3, and DIN
+# through the write driver's inverter before WEN, which rises with WREN. Precharge must be off
+# before the wordline rises, within the decoder's step of the read budget after RDEN or WREN.
+set_output_delay -clock rden -max [dict get $predecode $late] [get_ports {ADDR[*]}]
+set_output_delay -clock wren -max [dict get $predecode $late] -add_delay [get_ports {ADDR[*]}]
 set_output_delay -clock wren -max 0.1 [get_ports {DIN[*]}]
 set_output_delay -clock rden -max -$decoder_step -add_delay [get_ports PRE_N]
 set_output_delay -clock wren -max -$decoder_step -add_delay [get_ports {WPRE_N WEN}]

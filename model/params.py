@@ -32,8 +32,12 @@ AWAKE_LEVEL = 0.2
 
 # flops on CLK besides the logic's own: the read bench's sixteen Q flops and its READY flop
 BENCH_FLOPS = 17
-# data and reset inputs that hold a kit flop still, by cell
-FLOP_INPUTS = {"sky130_fd_sc_hd__dfxtp_1": ["0"], "sky130_fd_sc_hd__dfrtp_1": ["0", "VDD"]}
+# the inputs that hold a kit register or latch still, in pin order, with CLOCK for its clock pin
+CLOCKED_INPUTS = {
+    "sky130_fd_sc_hd__dfxtp_1": ["CLOCK", "0"],
+    "sky130_fd_sc_hd__dfrtp_1": ["CLOCK", "0", "VDD"],
+    "sky130_fd_sc_hd__dlrtn_1": ["0", "CLOCK", "VDD"],
+}
 # the slave latch node of sky130_fd_sc_hd__dfxtp_1 that is high while Q is low
 FLOP_SLAVE_HIGH = "a_1059_315#"
 
@@ -142,19 +146,31 @@ WORDLINE_FIGURES = ["clk_rise", "clkd_rise", "clk_fall", "clkd_fall", "drwl_rise
 
 
 def clock_loads(text):
-    """A copy of every flop that the logic clocks from CLK, held still."""
-    lines = []
+    """The logic's clock root on CLK, and a copy of every register and latch on its output CLKT, held still."""
+    roots, lines = [], []
     for line in netlist.logical_lines(text):
         words = line.split()
-        if words[0][0].lower() != "x" or len(words) < 3 or words[1] != "CLK":
+        if words[0][0].lower() != "x" or len(words) < 3:
             continue
-        cell = words[-1]
-        if cell not in FLOP_INPUTS:
-            raise BlockRunError(f"the logic clocks {cell} ({words[0]}), whose inputs the model bench does not know")
-        lines.append(f"XLOGIC{words[0]} CLK {' '.join(FLOP_INPUTS[cell])} 0 0 VDD VDD LOGIC{words[0]} {cell}")
+        cell, pins = words[-1], words[1:-1]
+        if pins[-1] == "CLKT":
+            if not cell.startswith("sky130_fd_sc_hd__clkbuf_") or pins[0] != "CLK":
+                raise BlockRunError(f"CLKT is driven by {cell} ({words[0]}), not by a clock root on CLK")
+            roots.append(f"XLOGIC{words[0]} CLK 0 0 VDD VDD CLKT {cell}")
+        elif pins[0] == "CLK":
+            raise BlockRunError(f"CLK reaches {cell} ({words[0]}), not only the clock root")
+        elif "CLKT" in pins:
+            if cell not in CLOCKED_INPUTS:
+                raise BlockRunError(f"the logic clocks {cell} ({words[0]}), whose inputs the model bench does not know")
+            inputs = ["CLKT" if name == "CLOCK" else name for name in CLOCKED_INPUTS[cell]]
+            if pins[:len(inputs)][inputs.index("CLKT")] != "CLKT":
+                raise BlockRunError(f"{words[0]} takes CLKT on a pin other than its clock")
+            lines.append(f"XLOGIC{words[0]} {' '.join(inputs)} 0 0 VDD VDD LOGIC{words[0]} {cell}")
+    if len(roots) != 1:
+        raise BlockRunError(f"the logic netlist has {len(roots)} clock roots on CLK, not one")
     if not lines:
-        raise BlockRunError("the logic netlist clocks nothing from CLK")
-    return lines
+        raise BlockRunError("the logic netlist clocks nothing from CLKT")
+    return roots + lines
 
 
 def wordline_deck(corner):
@@ -169,16 +185,19 @@ def wordline_deck(corner):
         pwl("SLEEP", "SLEEP_SRC", [(times["sleep_fall"], 0), (times["sleep_rise"], 1)], start=1),
         kit("BSLEEP", "buf_2", ["SLEEP_SRC"], "SLEEP"),
         "",
-        "* the other clock pins on CLK",
+        "* the logic's clock root, its registers and latches, and the bench's flops on CLK",
     ]
     body += clock_loads(LOGIC.read_text())
     body += [kit(f"BENCHFF{index}", "dfxtp_1", ["CLK", "0"], f"BENCHFF{index}") for index in range(BENCH_FLOPS)]
     body += [
         "",
         "* logic gates on SLEEP, WAKE_DONE and the wordline flags",
-        kit("FOOTERGATE", "nand2b_1", ["0", "SLEEP"], "FOOTER_GATE"),
+        kit("FOOTERGATE", "nand2b_2", ["0", "SLEEP"], "FOOTER_GATE"),
         kit("AWAKE", "nor2b_1", ["SLEEP", "WAKE_DONE"], "AWAKE_D"),
-        kit("PREHOLD", "nor2_1", ["RWL_ACTIVE", "RD_CLK"], "PRE_HOLD"),
+        "XREADNEXT 0 SLEEP VDD WAKE_DONE 0 0 VDD VDD READ_NEXT sky130_fd_sc_hd__and4bb_2",
+        "XWRITENEXT 0 SLEEP VDD WAKE_DONE 0 0 VDD VDD WRITE_NEXT sky130_fd_sc_hd__and4bb_2",
+        kit("READIDLE", "nor2_2", ["RD_CLK", "RWL_ACTIVE"], "READ_IDLE"),
+        kit("WRITEIDLE", "nor2_2", ["WR_CLK", "WWL_ACTIVE"], "WRITE_IDLE"),
         kit("WRITEON", "or2_0", ["WR_CLK", "WWL_ACTIVE"], "WRITE_ON"),
         "",
         "* clock gates and wordline enable drivers, a read at the first edge and a write at the second",
@@ -191,7 +210,7 @@ def wordline_deck(corner):
         kit("RDEN", "clkbuf_8", ["RD_CLK"], "RDEN"),
         kit("WREN", "clkbuf_8", ["WR_CLK"], "WREN"),
         "",
-        "XTIMER CLK SLEEP DRWL DWWL CLKD SE WAKE_DONE RWL_ACTIVE WWL_ACTIVE VDD 0 timer",
+        "XTIMER CLKT SLEEP DRWL DWWL CLKD SE WAKE_DONE RWL_ACTIVE WWL_ACTIVE VDD 0 timer",
         f"XDEC {' '.join('VDD' if level else '0' for level in address)} RDEN WREN",
         "+ " + " ".join(f"RWL_{word}" for word in range(WORDS)),
         "+ " + " ".join(f"WWL_{word}" for word in range(WORDS)),
@@ -294,12 +313,11 @@ def column_deck(corner):
         "XSB S6 SE VDD 0 timer_buf",
         "",
         "* precharge and write driver controls as in the logic, footer on",
-        kit("PREHOLD", "nor2_1", ["RWL_ACTIVE", "RD_CLK"], "PRE_HOLD"),
-        kit("PRENAND", "nand2_1", ["VDD", "PRE_HOLD"], "PRE_N_RAW"),
-        kit("PREBUF", "buf_4", ["PRE_N_RAW"], "PRE_N"),
+        kit("READIDLE", "nor2_2", ["RD_CLK", "RWL_ACTIVE"], "READ_IDLE"),
+        kit("PREDRIVER", "nand2_4", ["VDD", "READ_IDLE"], "PRE_N"),
+        kit("WRITEIDLE", "nor2_2", ["WR_CLK", "WWL_ACTIVE"], "WRITE_IDLE"),
+        kit("WPREDRIVER", "nand2_4", ["VDD", "WRITE_IDLE"], "WPRE_N"),
         kit("WRITEON", "or2_0", ["WR_CLK", "WWL_ACTIVE"], "WRITE_ON"),
-        kit("WPRENAND", "nand2b_1", ["WRITE_ON", "VDD"], "WPRE_N_RAW"),
-        kit("WPREBUF", "buf_4", ["WPRE_N_RAW"], "WPRE_N"),
         kit("WENBUF", "buf_8", ["WRITE_ON"], "WEN"),
         "XFOOTER VDD VVSS VDD 0 sleep_footer",
         "",
@@ -437,7 +455,7 @@ def periphery_deck(corner):
         "* Each block takes the levels that the others give it in sleep from the rails, because the",
         "* operating point of the blocks joined in their loop fell back to source stepping.",
         f"XCTRL 0 0 VDD 0 0 0 0 0 0 {' '.join(['0'] * 16)} 0 0 0 0",
-        f"+ {words('ADDR', 4)} {words('DIN', 16)} RDEN WREN PRE_N WPRE_N WEN FOOTER_ON READY VDD_LOGIC 0 smidge8t_ctrl",
+        f"+ {words('ADDR', 4)} {words('DIN', 16)} RDEN WREN PRE_N WPRE_N WEN FOOTER_ON READY CLKT VDD_LOGIC 0 smidge8t_ctrl",
         "XTIMER 0 VDD 0 0 CLKD SE WAKE_DONE RWL_ACTIVE WWL_ACTIVE VDD_TIMER 0 timer",
         f"XDEC 0 0 0 0 0 0 {words('RWL', WORDS)} {words('WWL', WORDS)} DRWL DWWL VDD_DECODER 0 row_decoder",
     ]
@@ -541,7 +559,7 @@ def footer_deck(corner, level, capacitance):
         "* SLEEP falls, the logic turns the footer on, the footer discharges the array's VVSS",
         pwl("SLEEP", "SLEEP_SRC", [(1e-9, 0)], start=1),
         kit("BSLEEP", "buf_2", ["SLEEP_SRC"], "SLEEP"),
-        kit("FOOTERGATE", "nand2b_1", ["0", "SLEEP"], "FOOTER_GATE"),
+        kit("FOOTERGATE", "nand2b_2", ["0", "SLEEP"], "FOOTER_GATE"),
         kit("FOOTERBUF", "buf_4", ["FOOTER_GATE"], "FOOTER_ON"),
         "XFOOTER FOOTER_ON VVSS VDD 0 sleep_footer",
         "",

@@ -25,12 +25,13 @@ module smidge8t (
   logic        WPRE_N;
   logic        WEN;
   logic        FOOTER_ON;
+  logic        CLKT;
 
   smidge8t_ctrl control (
     .CLK(CLK), .RST_N(RST_N), .SLEEP(SLEEP), .RE(RE), .WE(WE), .A(A), .D(D),
     .CLKD(CLKD), .WAKE_DONE(WAKE_DONE), .RWL_ACTIVE(RWL_ACTIVE), .WWL_ACTIVE(WWL_ACTIVE),
     .ADDR(ADDR), .DIN(DIN), .RDEN(RDEN), .WREN(WREN), .PRE_N(PRE_N), .WPRE_N(WPRE_N), .WEN(WEN),
-    .FOOTER_ON(FOOTER_ON), .READY(READY)
+    .FOOTER_ON(FOOTER_ON), .READY(READY), .CLKT(CLKT)
   );
 
   // Q goes unknown at the edge that starts a read. That edge's decision is the read clock gate's

@@ -21,6 +21,48 @@ module sky130_fd_sc_hd__dlclkp_1 (
 
 endmodule
 
+module sky130_fd_sc_hd__dlrtn_1 (
+  input  logic D,
+  input  logic GATE_N,
+  input  logic RESET_B,
+  output logic Q
+);
+
+  always_latch begin
+    if (!RESET_B)
+      Q = 1'b0;
+    else if (!GATE_N)
+      Q = D;
+  end
+
+endmodule
+
+module sky130_fd_sc_hd__and4bb_2 (
+  input  logic A_N,
+  input  logic B_N,
+  input  logic C,
+  input  logic D,
+  output logic X
+);
+  assign X = ~A_N & ~B_N & C & D;
+endmodule
+
+module sky130_fd_sc_hd__nand2b_2 (input logic A_N, input logic B, output logic Y);
+  assign Y = ~(~A_N & B);
+endmodule
+
+module sky130_fd_sc_hd__nor2_2 (input logic A, input logic B, output logic Y);
+  assign Y = ~(A | B);
+endmodule
+
+module sky130_fd_sc_hd__nand2_4 (input logic A, input logic B, output logic Y);
+  assign Y = ~(A & B);
+endmodule
+
+module sky130_fd_sc_hd__clkbuf_16 (input logic A, output logic X);
+  assign X = A;
+endmodule
+
 module sky130_fd_sc_hd__clkbuf_8 (input logic A, output logic X);
   assign X = A;
 endmodule

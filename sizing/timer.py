@@ -14,8 +14,8 @@ SLOW_N, SLOW_P = WMIN, 2 * WMIN
 # WAKE_DONE: eight stages after SLEEP falls, done with 1 ns to spare before t_WS = 4 ns
 WAKE_STAGES = 8
 WAKE_DELAY = 3.0e-9
-# CLK to CLKD replicates register clock-to-output and predecode, 0.9 ns at ss
-CLKD_DELAY = 0.9e-9
+# CLK to CLKD replicates register clock-to-output and predecode, 1.0 ns at ss
+CLKD_DELAY = 1.0e-9
 # SE fires once the slowest bitline is 370 mV down, with 0.1 ns to spare, at every corner
 SE_SWING = 0.37
 SE_SPARE = 0.1e-9
@@ -64,7 +64,7 @@ def buffer_delay(corner):
 
 
 def slow_length():
-    """Length of the slow stages that puts CLKD 0.9 ns behind CLK at ss."""
+    """Length of the slow stages that puts CLKD 1.0 ns behind CLK at ss."""
     fixed = 2 * gate_delay("ss", table_gate("inv"), 1) + buffer_delay("ss")
     target = (CLKD_DELAY - fixed) / 2
     return round(brentq(lambda length: stage_delay("ss", length, SLOW_N, SLOW_P, LONG_P) - target, LMIN, 2.0), 2)
@@ -121,7 +121,7 @@ def sizes():
     return {
         "timer_inv/XN": ((UNIT_N, LMIN), "unit inverter of the gate-delay table"),
         "timer_inv/XP": ((UNIT_P, LMIN), "unit inverter of the gate-delay table, hvt", FAST_P),
-        "timer_slow/XN": ((SLOW_N, slow), "two stages put CLKD 0.9 ns behind CLK at ss"),
+        "timer_slow/XN": ((SLOW_N, slow), "two stages put CLKD 1.0 ns behind CLK at ss"),
         "timer_slow/XP": ((SLOW_P, slow), f"twice the NMOS, {long_reason}", LONG_P),
         "timer_wake/XN": ((SLOW_N, wake), f"eight stages, WAKE_DONE {span[fastest] * 1e9:.1f} ns ({fastest}) "
                                           f"to {max(span.values()) * 1e9:.1f} ns after SLEEP"),

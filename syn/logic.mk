@@ -1,4 +1,5 @@
-# Control logic netlists, run from the repository root
+# Control logic netlists, run from the repository root. flow/flow.mk routes the Yosys netlist and
+# types the routed one out as $(LOGIC_SPICE) for the transistor benches.
 
 LOGIC_BUILD := build/logic
 LOGIC_NETLIST := $(LOGIC_BUILD)/smidge8t_ctrl.v
@@ -12,6 +13,3 @@ logic: $(LOGIC_NETLIST) $(LOGIC_SPICE)
 $(LOGIC_NETLIST): rtl/smidge8t_ctrl.sv syn/synth.tcl
 	mkdir -p $(LOGIC_BUILD)
 	TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/synth.log -c syn/synth.tcl
-
-$(LOGIC_SPICE): $(LOGIC_NETLIST) syn/netlist_spice.py
-	python3 syn/netlist_spice.py $(LOGIC_NETLIST) -o $@

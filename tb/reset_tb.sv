@@ -27,13 +27,14 @@ module reset_tb;
   logic        WEN;
   logic        FOOTER_ON;
   logic        READY;
+  logic        CLKT;
 
   smidge8t_ctrl dut (.*);
 
   // Timer stand-in
   // Round delays of the order of the timer's. WAKE_DONE is inertial, so a short low pulse of SLEEP
   // never sets it.
-  assign #0.9 CLKD = CLK;
+  assign #0.9 CLKD = CLKT;
   assign #0.4 RWL_ACTIVE = RDEN;
   assign #0.4 WWL_ACTIVE = WREN;
   assign #(3.0, 0.2) WAKE_DONE = ~SLEEP;
@@ -92,6 +93,7 @@ module reset_tb;
     count_port("WEN", WEN, 1, ports, found);
     count_port("FOOTER_ON", FOOTER_ON, 1, ports, found);
     count_port("READY", READY, 1, ports, found);
+    count_port("CLKT", CLKT, 1, ports, found);
     if (ports == 0)
       $display("reset from %s: no unknown output", label);
     else

@@ -1,6 +1,6 @@
 // Small hand-written mapped netlist with the smidge8t_ctrl ports, for the netlist_spice.py tests
 module smidge8t_ctrl(CLK, RST_N, SLEEP, RE, WE, A, D, CLKD, WAKE_DONE, RWL_ACTIVE, WWL_ACTIVE,
-  ADDR, DIN, RDEN, WREN, PRE_N, WPRE_N, WEN, FOOTER_ON, READY);
+  ADDR, DIN, RDEN, WREN, PRE_N, WPRE_N, WEN, FOOTER_ON, READY, CLKT);
   input CLK;
   input RST_N;
   input SLEEP;
@@ -21,6 +21,7 @@ module smidge8t_ctrl(CLK, RST_N, SLEEP, RE, WE, A, D, CLKD, WAKE_DONE, RWL_ACTIV
   output WEN;
   output FOOTER_ON;
   output READY;
+  output CLKT;
   wire \awake$q ;
   wire [1:0] gate;
   wire [1:0] enable;
@@ -28,6 +29,7 @@ module smidge8t_ctrl(CLK, RST_N, SLEEP, RE, WE, A, D, CLKD, WAKE_DONE, RWL_ACTIV
   wire tie_low;
 
   sky130_fd_sc_hd__conb_1 tie (.LO(tie_low));
+  sky130_fd_sc_hd__clkbuf_16 clock_root (.A(CLK), .X(CLKT));
   sky130_fd_sc_hd__nor2b_1 wake_next (.A(SLEEP), .B_N(WAKE_DONE), .Y(wake));
   sky130_fd_sc_hd__dfrtp_1 awake_reg (.CLK(CLK), .D(wake), .RESET_B(RST_N), .Q(\awake$q ));
   assign READY = \awake$q ;

@@ -13,7 +13,7 @@ CDL = Path(__file__).resolve().parents[1] / "fixtures" / "flow" / "6_final_excer
 
 # Pin lists as in the kit CDL, with one stand-in device for the cells that have any
 KIT = """
-.SUBCKT sky130_fd_sc_hd__nand2b_1 A_N B VGND VNB VPB VPWR Y
+.SUBCKT sky130_fd_sc_hd__nand2b_2 A_N B VGND VNB VPB VPWR Y
 X0 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
 .ENDS
 .SUBCKT sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
@@ -28,10 +28,10 @@ X0 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
 .SUBCKT sky130_fd_sc_hd__buf_4 A VGND VNB VPB VPWR X
 X0 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
 .ENDS
-.SUBCKT sky130_fd_sc_hd__clkbuf_8 A VGND VNB VPB VPWR X
+.SUBCKT sky130_fd_sc_hd__clkbuf_16 A VGND VNB VPB VPWR X
 X0 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
 .ENDS
-.SUBCKT sky130_fd_sc_hd__dlygate4sd3_1 A VGND VNB VPB VPWR X
+.SUBCKT sky130_fd_sc_hd__clkdlybuf4s50_1 A VGND VNB VPB VPWR X
 X0 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
 .ENDS
 .SUBCKT sky130_fd_sc_hd__dlclkp_1 CLK GATE VGND VNB VPB VPWR GCLK
@@ -44,12 +44,12 @@ X0 GCLK CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
 CELLS = kit_cells(KIT, "kit")
 
 EXPECTED_LINES = [
-    "X_04_ net2 SLEEP VSS VSS VDD VDD footer_gate sky130_fd_sc_hd__nand2b_1",
-    "X_14_ clknet_1_0__leaf_CLK net50 RST_N VSS VSS VDD VDD ADDR_0 sky130_fd_sc_hd__dfrtp_1",
+    "Xfooter_gate_nand awake SLEEP VSS VSS VDD VDD footer_gate sky130_fd_sc_hd__nand2b_2",
+    "X_03_ CLKT net19 RST_N VSS VSS VDD VDD ADDR_0 sky130_fd_sc_hd__dfrtp_1",
     "Xfooter_on_driver footer_gate VSS VSS VDD VDD FOOTER_ON sky130_fd_sc_hd__buf_4",
     "Xrd_clock_gate CLKD rd_gate VSS VSS VDD VDD rd_clk sky130_fd_sc_hd__dlclkp_1",
-    "Xclkbuf_0_CLK CLK VSS VSS VDD VDD clknet_0_CLK sky130_fd_sc_hd__clkbuf_8",
-    "Xhold42 D_11 VSS VSS VDD VDD net42 sky130_fd_sc_hd__dlygate4sd3_1",
+    "Xclock_root CLK VSS VSS VDD VDD CLKT sky130_fd_sc_hd__clkbuf_16",
+    "Xhold3 D_11 VSS VSS VDD VDD net3 sky130_fd_sc_hd__clkdlybuf4s50_1",
 ]
 
 EXPECTED_PORTS = (
@@ -59,7 +59,7 @@ EXPECTED_PORTS = (
     + ["CLKD", "WAKE_DONE", "RWL_ACTIVE", "WWL_ACTIVE"]
     + [f"ADDR_{bit}" for bit in range(4)]
     + [f"DIN_{bit}" for bit in range(16)]
-    + ["RDEN", "WREN", "PRE_N", "WPRE_N", "WEN", "FOOTER_ON", "READY", "VDD", "VSS"]
+    + ["RDEN", "WREN", "PRE_N", "WPRE_N", "WEN", "FOOTER_ON", "READY", "CLKT", "VDD", "VSS"]
 )
 
 
@@ -136,9 +136,9 @@ def test_garbled_netlist_fails(change):
     elif change == "swapped supplies":
         text = text.replace("CLKD rd_gate VSS VSS VDD VDD", "CLKD rd_gate VDD VDD VSS VSS")
     elif change == "unknown cell":
-        text = text.replace("sky130_fd_sc_hd__dlygate4sd3_1", "sky130_fd_sc_hd__dlygate4sd9_1")
+        text = text.replace("sky130_fd_sc_hd__clkdlybuf4s50_1", "sky130_fd_sc_hd__clkdlybuf4s99_1")
     elif change == "missing node":
-        text = text.replace("Xhold42 D[11] VSS", "Xhold42 VSS")
+        text = text.replace("Xhold3 D[11] VSS", "Xhold3 VSS")
     with pytest.raises(NetlistError):
         convert(text, "case", EXPECTED_PORTS, CELLS)
 

@@ -15,7 +15,7 @@ EXPECTED_PORTS = (
     + ["CLKD", "WAKE_DONE", "RWL_ACTIVE", "WWL_ACTIVE"]
     + [f"ADDR_{bit}" for bit in range(4)]
     + [f"DIN_{bit}" for bit in range(16)]
-    + ["RDEN", "WREN", "PRE_N", "WPRE_N", "WEN", "FOOTER_ON", "READY", "VDD", "VSS"]
+    + ["RDEN", "WREN", "PRE_N", "WPRE_N", "WEN", "FOOTER_ON", "READY", "CLKT", "VDD", "VSS"]
 )
 
 
@@ -55,7 +55,7 @@ def test_fixture_netlist(tmp_path):
     assert lines[-1] == ".ends smidge8t_ctrl"
 
     cells = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("X")}
-    assert len(cells) == 33
+    assert len(cells) == 34
     assert cells["Xtie"] == ["VSS", "VSS", "VDD", "VDD", "tie_HI_nc", "tie_low", "sky130_fd_sc_hd__conb_1"]
     assert cells["Xawake_reg"] == ["CLK", "wake", "RST_N", "VSS", "VSS", "VDD", "VDD", "READY", "sky130_fd_sc_hd__dfrtp_1"]
     assert cells["Xread_clock_gate"] == ["CLKD", "gate_0", "VSS", "VSS", "VDD", "VDD", "enable_0", "sky130_fd_sc_hd__dlclkp_1"]

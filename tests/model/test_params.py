@@ -170,9 +170,11 @@ def test_the_corner_comes_from_signoff(monkeypatch, tmp_path):
         params.Corner.from_environment(tmp_path)
 
 
-LOGIC = """.subckt ctrl CLK RST_N A Q VDD VSS
-X_01_ CLK A RST_N VSS VSS VDD VDD Q sky130_fd_sc_hd__dfrtp_1
-X_02_ CLK A VSS VSS VDD VDD QX sky130_fd_sc_hd__dfxtp_1
+LOGIC = """.subckt ctrl CLK RST_N A Q CLKT VDD VSS
+Xroot CLK VSS VSS VDD VDD CLKT sky130_fd_sc_hd__clkbuf_16
+X_01_ CLKT A RST_N VSS VSS VDD VDD Q sky130_fd_sc_hd__dfrtp_1
+X_02_ CLKT A VSS VSS VDD VDD QX sky130_fd_sc_hd__dfxtp_1
+Xlatch A CLKT RST_N VSS VSS VDD VDD QL sky130_fd_sc_hd__dlrtn_1
 X_03_ Q QX VSS VSS VDD VDD Y sky130_fd_sc_hd__nand2_1
 .ends ctrl
 """
@@ -180,14 +182,24 @@ X_03_ Q QX VSS VSS VDD VDD Y sky130_fd_sc_hd__nand2_1
 
 def test_the_logic_clock_loads_and_uncleared_registers_are_found():
     assert params.clock_loads(LOGIC) == [
-        "XLOGICX_01_ CLK 0 VDD 0 0 VDD VDD LOGICX_01_ sky130_fd_sc_hd__dfrtp_1",
-        "XLOGICX_02_ CLK 0 0 0 VDD VDD LOGICX_02_ sky130_fd_sc_hd__dfxtp_1",
+        "XLOGICXroot CLK 0 0 VDD VDD CLKT sky130_fd_sc_hd__clkbuf_16",
+        "XLOGICX_01_ CLKT 0 VDD 0 0 VDD VDD LOGICX_01_ sky130_fd_sc_hd__dfrtp_1",
+        "XLOGICX_02_ CLKT 0 0 0 VDD VDD LOGICX_02_ sky130_fd_sc_hd__dfxtp_1",
+        "XLOGICXlatch 0 CLKT VDD 0 0 VDD VDD LOGICXlatch sky130_fd_sc_hd__dlrtn_1",
     ]
     assert params.flops(LOGIC) == ["x_02_"]
     with pytest.raises(BlockRunError, match="sky130_fd_sc_hd__dfbbp_1"):
         params.clock_loads(LOGIC.replace("dfxtp_1", "dfbbp_1"))
+    with pytest.raises(BlockRunError, match="pin other than its clock"):
+        params.clock_loads(LOGIC.replace("Xlatch A CLKT", "Xlatch CLKT A"))
+    with pytest.raises(BlockRunError, match="not by a clock root on CLK"):
+        params.clock_loads(LOGIC.replace("Xroot CLK", "Xroot CLK_GATED"))
+    with pytest.raises(BlockRunError, match="not only the clock root"):
+        params.clock_loads(LOGIC.replace("X_02_ CLKT", "X_02_ CLK"))
+    with pytest.raises(BlockRunError, match="not one"):
+        params.clock_loads(LOGIC.replace("Xroot", "Xroot CLK VSS VSS VDD VDD CLKT sky130_fd_sc_hd__clkbuf_16\nXroot2"))
     with pytest.raises(BlockRunError, match="clocks nothing"):
-        params.clock_loads(LOGIC.replace("CLK A", "CLK_GATED A"))
+        params.clock_loads(LOGIC.replace("CLKT A", "CLKX A").replace("A CLKT", "A CLKX"))
 
 
 def write_sweep(folder, level=0.3):

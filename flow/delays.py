@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+"""Simulates the timer and predecode delays that flow/constraint.sdc gives the flow, at ss and ff."""
+
+import argparse
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from gmid import kit, spice  # noqa: E402
+
+OUT = ROOT / "build" / "flow_delays"
+CELL_LIBRARY = Path("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+CELLS = ["buf_2", "buf_8", "clkbuf_16", "dfrtp_1", "dlclkp_1", "dlrtn_1", "nor2b_1"]
+CORNERS = {"slow": "ss", "fast": "ff"}
+# registers and latches on the clock root, as in rtl/smidge8t_ctrl.sv
+ROOT_FLOPS = 21
+ROOT_LATCHES = 2
+ROOT_WIRE = "20f"
+ADDRESS_WIRE = "10f"
+
+TIMER_FIGURES = ["timer_rise", "timer_fall", "clk_edge", "clkd_edge", "wake_rise", "wake_fall"]
+PREDECODE_FIGURES = ["line_fall_up", "line_rise_up", "line_fall_down", "line_rise_down"]
+REGISTER_FIGURE = "clock_to_address"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class DelayError(RuntimeError):
+    pass
+
+
+def cell_text():
+    library = Path(kit.model_library()).parents[2] / CELL_LIBRARY
+    text = library.read_text()
+    parts = []
+    for cell in CELLS:
+        found = re.search(rf"^\.subckt sky130_fd_sc_hd__{cell} .*?^\.ends", text, re.M | re.S | re.I)
+        if not found:
+            raise DelayError(f"sky130_fd_sc_hd__{cell} is not in {library}")
+        parts.append(found.group(0))
+    return "\n".join(parts) + "\n"
+
+
+def header(corner):
+    return [f".lib {kit.model_library()} {corner.section}", f".temp {corner.temperature:g}",
+            f"VDD VDD 0 {corner.vdd:g}", ".include cells.spice"]
+
+
+def clock(vdd):
+    return (f"VSRC SRC 0 PWL(0 0 5n 0 5.1n {vdd:g} 10n {vdd:g} 10.1n 0 15n 0 15.1n {vdd:g} 20n {vdd:g} 20.1n 0)\n"
+            "XDRV SRC 0 0 VDD VDD CLK sky130_fd_sc_hd__buf_8")
+
+
+def timer_deck(corner):
+    vdd = corner.vdd
+    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    lines = [f"* timer delays at {corner.name}", *header(corner), f".include {ROOT / 'blocks' / 'timer.spice'}", "",
+             "* CLK through the bench's buffer into the logic's clock root and its loads", clock(vdd),
+             "XROOT CLK 0 0 VDD VDD CLKT sky130_fd_sc_hd__clkbuf_16"]
+    lines += [f"XFLOP{index} CLKT 0 VDD 0 0 VDD VDD Q{index} sky130_fd_sc_hd__dfrtp_1" for index in range(ROOT_FLOPS)]
+    lines += [f"XLATCH{index} 0 CLKT VDD 0 0 VDD VDD L{index} sky130_fd_sc_hd__dlrtn_1" for index in range(ROOT_LATCHES)]
+    lines += [f"CWIRE CLKT 0 {ROOT_WIRE}", "",
+              "* SLEEP through a kit buffer, high until 30 ns and again from 40 ns",
+              f"VSLEEP SLEEP_SRC 0 PWL(0 {vdd:g} 30n {vdd:g} 30.1n 0 40n 0 40.1n {vdd:g})",
+              "XSLEEP SLEEP_SRC 0 0 VDD VDD SLEEP sky130_fd_sc_hd__buf_2",
+              "XAWAKE WAKE_DONE SLEEP 0 0 VDD VDD AWAKE_D sky130_fd_sc_hd__nor2b_1", "",
+              "XT CLKT SLEEP 0 0 CLKD SE WAKE_DONE RWL_ACTIVE WWL_ACTIVE VDD 0 timer",
+              "* two clock gates and about 5 fF of wire",
+              "XG1 CLKD 0 0 0 VDD VDD G1 sky130_fd_sc_hd__dlclkp_1",
+              "XG2 CLKD 0 0 0 VDD VDD G2 sky130_fd_sc_hd__dlclkp_1",
+              "CCLKD CLKD 0 5f", "",
+              ".control", "set num_threads=1", "tran 2p 45n 0 5p",
+              f"meas tran timer_rise trig v(clk) val={half} rise=2 targ v(clkd) val={half} rise=2",
+              f"meas tran timer_fall trig v(clk) val={half} fall=2 targ v(clkd) val={half} fall=2",
+              f"meas tran clk_edge trig v(clk) val={low} rise=2 targ v(clk) val={high} rise=2",
+              f"meas tran clkd_edge trig v(clkd) val={low} rise=2 targ v(clkd) val={high} rise=2",
+              f"meas tran wake_rise trig v(sleep) val={half} fall=1 targ v(wake_done) val={half} rise=1",
+              f"meas tran wake_fall trig v(sleep) val={half} rise=1 targ v(wake_done) val={half} fall=1",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def predecode_deck(corner):
+    vdd = corner.vdd
+    half = vdd / 2
+    words = " ".join(f"RWL_{word}" for word in range(16)) + " " + " ".join(f"WWL_{word}" for word in range(16))
+    lines = [f"* predecode delay at {corner.name}", *header(corner), f".include {ROOT / 'blocks' / 'row_decoder.spice'}",
+             "", "* four address flops step the address from 0 to 15 at the first edge and back at the third",
+             clock(vdd), f"VDATA DATA 0 PWL(0 0 2n 0 2.1n {vdd:g} 12n {vdd:g} 12.1n 0)"]
+    for bit in range(4):
+        lines += [f"XADDR{bit} CLK DATA VDD 0 0 VDD VDD ADDR_{bit} sky130_fd_sc_hd__dfrtp_1",
+                  f"CADDR{bit} ADDR_{bit} 0 {ADDRESS_WIRE}"]
+    lines += [f"XDEC ADDR_0 ADDR_1 ADDR_2 ADDR_3 0 0 {words} DRWL DWWL VDD 0 row_decoder", "",
+              ".control", "set num_threads=1", "tran 2p 22n 0 5p",
+              f"meas tran {REGISTER_FIGURE} trig v(clk) val={half} rise=1 targ v(addr_0) val={half} rise=1",
+              f"meas tran line_fall_up trig v(addr_0) val={half} rise=1 targ v(xdec.pa0) val={half} fall=1",
+              f"meas tran line_rise_up trig v(addr_0) val={half} rise=1 targ v(xdec.pa3) val={half} rise=1",
+              f"meas tran line_fall_down trig v(addr_0) val={half} fall=1 targ v(xdec.pa3) val={half} fall=1",
+              f"meas tran line_rise_down trig v(addr_0) val={half} fall=1 targ v(xdec.pa0) val={half} rise=1",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measures(text, names):
+    """The named measures (s) of one ngspice log, each printed once and finite."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{name}\s*=\s*({NUMBER})", text, re.M)
+        if not values:
+            raise DelayError(f"no '{name} = ' line")
+        if len(values) > 1:
+            raise DelayError(f"'{name}' printed {len(values)} times")
+        value = float(values[0])
+        if not 0 < value < 1e-6:
+            raise DelayError(f"'{name}' is {values[0]} s, not a delay")
+        found[name] = value
+    return found
+
+
+def sdc_lines(figures):
+    """Constraint lines in ns, per flow corner, from the figures of each corner."""
+    def entry(name, value):
+        return " ".join(f"{corner} {value(figures[corner]) * 1e9:.3f}" for corner in CORNERS)
+    lines = [f"set {name} [dict create {entry(name, lambda figure: figure[name])}]" for name in TIMER_FIGURES]
+    lines.append("set predecode [dict create "
+                 + entry("predecode", lambda figure: max(figure[name] for name in PREDECODE_FIGURES)) + "]")
+    lines.append(f"# dfrtp_1 clock to ADDR, for comparison with Liberty: {entry(REGISTER_FIGURE, lambda figure: figure[REGISTER_FIGURE])}")
+    return lines
+
+
+def simulate(flow_corner):
+    corner = kit.corner(CORNERS[flow_corner])
+    figures = {}
+    for name, deck, names in (("timer", timer_deck, TIMER_FIGURES),
+                              ("predecode", predecode_deck, PREDECODE_FIGURES + [REGISTER_FIGURE])):
+        folder = OUT / f"{name}_{corner.name}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cells.spice").write_text(cell_text())
+        output, _ = spice.run(deck(corner), folder)
+        try:
+            figures.update(measures(output, names))
+        except DelayError as error:
+            raise DelayError(f"{folder / 'deck.log'}: {error}") from None
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=2)
+    arguments = parser.parse_args(argv)
+    try:
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            results = dict(zip(CORNERS, pool.map(simulate, CORNERS)))
+    except (DelayError, spice.SpiceError, kit.KitError) as error:
+        print(f"delays.py: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(sdc_lines(results)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

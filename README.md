@@ -88,7 +88,7 @@ The tests and the sign-off, the command that .ci/run calls after it has installe
 | VREF | analog input | sense reference, VDD - 250 mV nominal, through its source impedance |
 | VDD, VSS | supply | 1.62 to 1.98 V, one supply for array, periphery and logic |
 
-Synchronous inputs are set up before the rising edge. SLEEP's fall has a mandatory setup time t_WS = 4 ns: it must fall at least 4 ns before the rising edge that is to serve the first access after sleep. A later fall is not allowed within that window, because WAKE_DONE is an unsynchronised delay of SLEEP and would then change inside the AWAKE flop's setup window. The worst legal wake-to-read is therefore one clock period plus t_WS plus the read access, and `proof.wake_read_ns` reports it that way. A release exactly t_WS before the serving edge gives t_WS plus the read access, which the proof prints as `proof.wake_run2_ns` (see Results).
+Synchronous inputs are set up before the rising edge. SLEEP's fall has a mandatory setup time t_WS = 4 ns: it must fall at least 4 ns before the rising edge that is to serve the first access after sleep. A later fall is not allowed within that window, because WAKE_DONE is an unsynchronised delay of SLEEP and would then change inside the setup window of the enable latches and the AWAKE flop, which sample it at the same edge and could then disagree for a cycle. The worst legal wake-to-read is therefore one clock period plus t_WS plus the read access, and `proof.wake_read_ns` reports it that way. A release exactly t_WS before the serving edge gives t_WS plus the read access, which the proof prints as `proof.wake_run2_ns` (see Results).
 
 ## Layout of the repository
 
@@ -98,10 +98,10 @@ Synchronous inputs are set up before the rising edge. SLEEP's fall has a mandato
 | sizing/ | one sizing script a block (`make sizes`) |
 | blocks/ | hand-written block netlists; column.spice and smidge8t.spice are typed out by blocks/make_top.py |
 | layout/ | gdstk scripts of the bit column (`make layout`, build/gds/column.gds) and its picture (`make layout-picture`, doc/column_layout.png) |
-| rtl/, syn/ | control logic in SystemVerilog, Yosys script and SPICE export (`make logic`) |
+| rtl/, syn/ | control logic in SystemVerilog and its Yosys script (`make logic` maps, routes and exports it) |
 | model/ | the real-number SystemVerilog model of the macro, the script that takes its parameters from block runs at a corner, and the model bench that compares it with the transistors |
 | tb/ | the logic's self-checking testbench around the model and its reset test, in Icarus (`python3 tb/run.py`) |
-| flow/ | the stock OpenROAD flow on the logic (`python3 flow/run.py`, work in build/flow), its constraints, and the export of the routed netlist to SPICE (flow/flow.mk, not yet used by the benches) |
+| flow/ | the stock OpenROAD flow on the logic (`python3 flow/run.py`, work in build/flow), its constraints with the timer and predecode delays that `make flow-delays` simulates, and the export of the routed netlist to the SPICE that the transistor benches simulate (flow/flow.mk) |
 | benches/ | ngspice decks, mostly typed out by benches/make_proof.py and benches/make_benches.py (sense.sp and column_read.sp are hand-written), the hold margin script, the sleep current by block (`make sleep-by-block`), the crossings and release sweep (`make crossings`, `make release-sweep`) and the datasheet's curves (`make datasheet-plots`) |
 | signoff/ | sign-off configurations of the macro and the drawn column, the copies of the locked limits and the pending list |
 | doc/ | the datasheet and its curves, the design review table, the design notes and the column's layout picture |

@@ -4,13 +4,13 @@ smidge8t is a 16-word by 16-bit synchronous single-port SRAM hard macro on SKY13
 
 ## How it works
 
-The logic (smidge8t_ctrl, kit standard cells) registers A, D, RE and WE at the rising edge of CLK. The analog timer delays CLK into CLKD, a replica of the registers' clock-to-output and the predecode, and two kit clock gates turn the high phase of CLKD into the read or write wordline enable. The row decoder (2+2 predecode, NAND3 per row) raises one read wordline (RWL) or write wordline (WWL).
+The logic (smidge8t_ctrl, kit standard cells) registers A and D at the rising edge of its clock root, a kit clock buffer on CLK that also clocks the analog timer. The read and write enables are decoded from RE, WE, SLEEP and WAKE_DONE and held by latches that close at the same edge. The timer delays the clock root's output into CLKD, a replica of the registers' clock-to-output and the predecode, and two kit clock gates turn the high phase of CLKD into the read or write wordline enable. The row decoder (2+2 predecode, NAND3 per row) raises one read wordline (RWL) or write wordline (WWL).
 
 A read turns the read-bitline precharge off, raises RWL, and a cell whose QB is high discharges its read bitline (RBL). The timer fires the sense enable (SE) from a dummy wordline loaded like a real one, so SE tracks the wordline across corners. Each column's StrongARM latch compares RBL with VREF, an NAND SR latch holds the result and a buffer drives Q. Q holds its value until the next read. A write pulls WBL or WBLB low from the registered D while WEN is high, raises WWL and flips the cell. The precharges return only after the dummy wordline has fallen, so no precharge fights an open cell.
 
-Sleep is entered at a rising edge that samples SLEEP high. The AWAKE flop falls, READY falls, the clock gates close and the footer turns off. VVSS then rises until the array's leakage equals the clamp's current. The wordline drivers stay on VDD and VSS, so every wordline is held at VSS, below VVSS.
+Sleep is entered at a rising edge that samples SLEEP high. The enable latches close on no access, the AWAKE flop and READY fall, and the footer turns off. VVSS then rises until the array's leakage equals the clamp's current. The wordline drivers stay on VDD and VSS, so every wordline is held at VSS, below VVSS.
 
-Wake starts without a clock. FOOTER_ON is the OR of AWAKE and SLEEP low, so the fall of SLEEP turns the footer on at once and VVSS discharges. The timer raises WAKE_DONE once the footer, VVSS and the precharges have had time to settle. AWAKE is set at the first rising edge that samples SLEEP low and WAKE_DONE high, and that edge already serves an access, with READY rising at it. RST_N clears AWAKE, so the macro resets into sleep.
+Wake starts without a clock. FOOTER_ON is the OR of AWAKE and SLEEP low, so the fall of SLEEP turns the footer on at once and VVSS discharges. The timer raises WAKE_DONE once the footer, VVSS and the precharges have had time to settle. AWAKE is set at the first rising edge that samples SLEEP low and WAKE_DONE high. The enable latches take the same two pins at that edge, so it already serves an access, with READY rising at it. RST_N clears AWAKE, so the macro resets into sleep.
 
 ## Ports
 
