@@ -29,7 +29,7 @@ Findings of the first review
      - In 1 us of sleep the array leaks so little when cold that VVSS barely rises, so the proof never wakes from a lowered supply.
      - medium
      - Run 2 of the proof starts from the DC solution of the sleeping macro with VVSS at its clamp level.
-     - Proof bench run 2 checks VVSS against its DC level at release. The planted fault that removes the asynchronous term of FOOTER_ON and must move wake_read_ns at ss is not built and is in the pending list. The logic bench caught that slip in a scratch copy (452 failures), but the planted logic fault is the clock gates without AWAKE.
+     - Proof bench run 2 checks VVSS against its DC level at release. The planted fault tests/faults/footer_without_async.patch removes the asynchronous term of FOOTER_ON, and `make footer-fault` runs the wake bench at ss, released exactly t_WS before the edge, on the macro and on a patched copy. It is outside CI, because the fault is judged on a whole-macro transient. In runs/2026-12-26-footer-fault.md (commit 9efcc66) wake_read_ns moved from 8.41 ns with no wrong bit to 12.96 ns with 8 wrong bits.
    * - O4
      - A checkerboard holds two distinct words, so address aliasing and crossed bits pass.
      - high
