@@ -44,7 +44,7 @@ export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
 # a model bin whose Pclm is negative at ss, and in ngspice that device leaks 18 nA when off at
 # -40 C, against 2 pA in the bins beside it, which would put 0.4 uA of false leakage into sleep.
 export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
-export HOLD_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 

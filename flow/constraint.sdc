@@ -13,8 +13,8 @@ set decoder_step 0.6
 # clock root and its registers, and two clock gates on CLKD. The predecode is ADDR to the
 # predecoded lines at the row NAND3 gates, the slower of the line that rises and the line that
 # falls, with the address from kit dfrtp_1 registers.
-set timer_rise [dict create slow 1.071 fast 0.610]
-set timer_fall [dict create slow 1.295 fast 0.689]
+set timer_rise [dict create slow 1.073 fast 0.611]
+set timer_fall [dict create slow 1.296 fast 0.690]
 set clk_edge [dict create slow 0.025 fast 0.018]
 set clkd_edge [dict create slow 0.039 fast 0.026]
 set wake_rise [dict create slow 3.168 fast 1.809]
@@ -98,6 +98,11 @@ set_output_delay -clock clk -min 0 [get_ports READY]
 # RST_N is released while SLEEP is high, so AWAKE stays low and no access can start, whichever
 # edge the other registers leave reset at. Recovery keeps its check and removal is dropped.
 set_false_path -hold -from [get_ports RST_N]
+
+# The AWAKE latch closes at the falling edge, when the wake latch, which the reset also clears,
+# has only begun to open. Its D is low whenever its reset is released, so the release cannot
+# change its state, and its recovery check is dropped too.
+set_false_path -from [get_ports RST_N] -to [get_cells awake_latch]
 
 # Wake
 # WAKE_DONE rises a wake delay after SLEEP falls and falls soon after SLEEP rises. FOOTER_ON and

@@ -17,8 +17,8 @@ CELL_LIBRARY = Path("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 CELLS = ["buf_2", "buf_8", "clkbuf_16", "dfrtp_1", "dlclkp_1", "dlrtn_1", "nor2b_1"]
 CORNERS = {"slow": "ss", "fast": "ff"}
 # registers and latches on the clock root, as in rtl/smidge8t_ctrl.sv
-ROOT_FLOPS = 21
-ROOT_LATCHES = 2
+ROOT_FLOPS = 20
+ROOT_LATCHES = 4
 ROOT_WIRE = "20f"
 ADDRESS_WIRE = "10f"
 

@@ -37,6 +37,7 @@ CLOCKED_INPUTS = {
     "sky130_fd_sc_hd__dfxtp_1": ["CLOCK", "0"],
     "sky130_fd_sc_hd__dfrtp_1": ["CLOCK", "0", "VDD"],
     "sky130_fd_sc_hd__dlrtn_1": ["0", "CLOCK", "VDD"],
+    "sky130_fd_sc_hd__dlrtp_1": ["0", "CLOCK", "VDD"],
 }
 # the slave latch node of sky130_fd_sc_hd__dfxtp_1 that is high while Q is low
 FLOP_SLAVE_HIGH = "a_1059_315#"
@@ -193,9 +194,8 @@ def wordline_deck(corner):
         "",
         "* logic gates on SLEEP, WAKE_DONE and the wordline flags",
         kit("FOOTERGATE", "nand2b_2", ["0", "SLEEP"], "FOOTER_GATE"),
-        kit("AWAKE", "nor2b_1", ["SLEEP", "WAKE_DONE"], "AWAKE_D"),
-        "XREADNEXT 0 SLEEP VDD WAKE_DONE 0 0 VDD VDD READ_NEXT sky130_fd_sc_hd__and4bb_2",
-        "XWRITENEXT 0 SLEEP VDD WAKE_DONE 0 0 VDD VDD WRITE_NEXT sky130_fd_sc_hd__and4bb_2",
+        kit("SLEEPDELAY", "clkdlybuf4s50_1", ["SLEEP"], "SLEEP_LATE"),
+        kit("WAKENEXT", "nor2b_2", ["SLEEP_LATE", "WAKE_DONE"], "WAKE_NEXT"),
         kit("READIDLE", "nor2_2", ["RD_CLK", "RWL_ACTIVE"], "READ_IDLE"),
         kit("WRITEIDLE", "nor2_2", ["WR_CLK", "WWL_ACTIVE"], "WRITE_IDLE"),
         kit("WRITEON", "or2_0", ["WR_CLK", "WWL_ACTIVE"], "WRITE_ON"),

@@ -37,14 +37,36 @@ module sky130_fd_sc_hd__dlrtn_1 (
 
 endmodule
 
-module sky130_fd_sc_hd__and4bb_2 (
-  input  logic A_N,
-  input  logic B_N,
-  input  logic C,
+module sky130_fd_sc_hd__dlrtp_1 (
   input  logic D,
-  output logic X
+  input  logic GATE,
+  input  logic RESET_B,
+  output logic Q
 );
-  assign X = ~A_N & ~B_N & C & D;
+
+  always_latch begin
+    if (!RESET_B)
+      Q = 1'b0;
+    else if (GATE)
+      Q = D;
+  end
+
+endmodule
+
+module sky130_fd_sc_hd__clkdlybuf4s50_1 (input logic A, output logic X);
+  assign X = A;
+endmodule
+
+module sky130_fd_sc_hd__nor2b_2 (input logic A, input logic B_N, output logic Y);
+  assign Y = ~(A | ~B_N);
+endmodule
+
+module sky130_fd_sc_hd__and2b_1 (input logic A_N, input logic B, output logic X);
+  assign X = ~A_N & B;
+endmodule
+
+module sky130_fd_sc_hd__and2_2 (input logic A, input logic B, output logic X);
+  assign X = A & B;
 endmodule
 
 module sky130_fd_sc_hd__nand2b_2 (input logic A_N, input logic B, output logic Y);

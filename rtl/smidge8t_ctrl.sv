@@ -1,5 +1,5 @@
 // Control block of the smidge8t macro. A hand-placed clock root clocks the address and data
-// registers, the AWAKE flop of the sleep handshake, the read and write enable latches and, through
+// registers, the latches of the sleep handshake and of the read and write requests and, through
 // CLKT, the analog timer. The wordline enables are the high phase of the timer's delayed clock
 // CLKD through the kit's clock gates, and the precharges and write drivers release only after the
 // timer's dummy-wordline flags have fallen.
@@ -29,9 +29,14 @@ module smidge8t_ctrl (
 );
 
   logic clk_root;
+  logic sleep_late;
+  logic wake_next;
+  logic wake_held;
   logic awake;
   logic rd_next;
   logic wr_next;
+  logic rd_held;
+  logic wr_held;
   logic rd_gate;
   logic wr_gate;
   logic rd_clk;
@@ -44,7 +49,7 @@ module smidge8t_ctrl (
   // Clock root
   // One kit clock buffer drives every register and, through CLKT, the timer, so CLKD follows the
   // registers' own clock. A synthesised tree would put its insertion delay, about 0.5 ns at ss,
-  // ahead of the registers only and eat the timer's margin. Twenty-one registers, two latches and
+  // ahead of the registers only and eat the timer's margin. Twenty registers, four latches and
   // the timer's first gate, with the wire of a 50 um block, are about 60 fF, which a clkbuf_16
   // drives with a 0.15 ns edge at the slow corner.
   sky130_fd_sc_hd__clkbuf_16 clock_root (.A(CLK), .X(clk_root));
@@ -64,34 +69,39 @@ module smidge8t_ctrl (
     end
   end
 
-  // Sleep state
-  // SLEEP and WAKE_DONE are asynchronous to CLK and reach this flop and the enable latches below
-  // with no synchronizer. A sample near their edge moves wake or sleep entry by a cycle, and a
-  // metastable enable latch has only the time until CLKD rises to settle before its clock gate
-  // closes.
-  always_ff @(posedge clk_root or negedge RST_N) begin
-    if (!RST_N)
-      awake <= 1'b0;
-    else
-      awake <= ~SLEEP & WAKE_DONE;
-  end
+  // Sleep handshake
+  // SLEEP and WAKE_DONE are asynchronous to CLK and are sampled once, by the wake latch, which is
+  // open while the clock is low and closes at its rising edge. The AWAKE latch, open while the
+  // clock is high, copies it after the edge, so the pair is AWAKE's flop, and READY, the footer
+  // and the clock gates all follow the one sample. With a flop and a separate latch each taking
+  // WAKE_DONE, a release 3.5 ns before the edge at ss raised READY at an edge that served no
+  // access. A release inside t_WS can still move wake by a cycle, and a metastable wake latch has
+  // until CLKD rises to settle. SLEEP reaches the wake latch through a delay cell, because it may
+  // change at the pin's edge while the clock root delays the latch's closing by 0.12 ns at ff, and
+  // the flow's hold repair cannot buffer a path that it shares with WAKE_DONE. WAKE_DONE follows
+  // SLEEP's fall by 1.8 ns or more, so the delay never reaches the wake-up time.
+  sky130_fd_sc_hd__clkdlybuf4s50_1 sleep_hold_delay (.A(SLEEP), .X(sleep_late));
+  sky130_fd_sc_hd__nor2b_2 wake_next_gate (.A(sleep_late), .B_N(WAKE_DONE), .Y(wake_next));
+  sky130_fd_sc_hd__dlrtn_1 wake_latch     (.D(wake_next), .GATE_N(clk_root), .RESET_B(RST_N), .Q(wake_held));
+  sky130_fd_sc_hd__dlrtp_1 awake_latch    (.D(wake_held), .GATE(clk_root), .RESET_B(RST_N), .Q(awake));
 
   // Wordline clock gates
-  // An access needs its enable and the sleep handshake at the same rising edge, which is what
-  // rd_q & AWAKE gave from two flops. Here the enable is decoded from the pins by a hand-placed
-  // AND4 and held by a latch that is open while the clock is low and closes at its rising edge.
-  // The pins settle before that edge, so the latch output is settled when the edge comes, and the
-  // clock gate, open while CLKD is low, sees it with no clock-to-output delay. A flop and an AND
-  // gate took about 1.2 ns at the slow Liberty corner, longer than CLKD's lag. WAKE_DONE is the
-  // last pin to settle, 0.8 ns before the edge when SLEEP falls exactly t_WS ahead of it at ss,
-  // and the mapped NOR4 left it 4 ps of the latch's setup there. The clock gate is shut while
-  // CLKD is high, so nothing the latch passes during the clock's low phase reaches a wordline.
-  // A reset clears both latches.
-  sky130_fd_sc_hd__and4bb_2 rd_next_gate (.A_N(WE), .B_N(SLEEP), .C(RE), .D(WAKE_DONE), .X(rd_next));
-  sky130_fd_sc_hd__and4bb_2 wr_next_gate (.A_N(RE), .B_N(SLEEP), .C(WE), .D(WAKE_DONE), .X(wr_next));
+  // The read and write requests are held by latches on the same phase as the wake latch, and each
+  // clock gate's enable is a request AND the wake latch's output. The pins settle before the
+  // rising edge, so the enables are settled when it comes, and the clock gate, open while CLKD is
+  // low, sees them with no clock-to-output delay. A flop and an AND gate took about 1.2 ns at the
+  // slow Liberty corner, longer than CLKD's lag. WAKE_DONE is the last pin to settle, 0.8 ns
+  // before the edge when SLEEP falls exactly t_WS ahead of it at ss. The clock gate is shut while
+  // CLKD is high, so nothing the latches pass during the clock's low phase reaches a wordline.
+  // A reset clears every latch.
+  sky130_fd_sc_hd__and2b_1 rd_next_gate (.A_N(WE), .B(RE), .X(rd_next));
+  sky130_fd_sc_hd__and2b_1 wr_next_gate (.A_N(RE), .B(WE), .X(wr_next));
 
-  sky130_fd_sc_hd__dlrtn_1 rd_enable_latch (.D(rd_next), .GATE_N(clk_root), .RESET_B(RST_N), .Q(rd_gate));
-  sky130_fd_sc_hd__dlrtn_1 wr_enable_latch (.D(wr_next), .GATE_N(clk_root), .RESET_B(RST_N), .Q(wr_gate));
+  sky130_fd_sc_hd__dlrtn_1 rd_request_latch (.D(rd_next), .GATE_N(clk_root), .RESET_B(RST_N), .Q(rd_held));
+  sky130_fd_sc_hd__dlrtn_1 wr_request_latch (.D(wr_next), .GATE_N(clk_root), .RESET_B(RST_N), .Q(wr_held));
+
+  sky130_fd_sc_hd__and2_2 rd_gate_and (.A(rd_held), .B(wake_held), .X(rd_gate));
+  sky130_fd_sc_hd__and2_2 wr_gate_and (.A(wr_held), .B(wake_held), .X(wr_gate));
 
   sky130_fd_sc_hd__dlclkp_1 rd_clock_gate (.CLK(CLKD), .GATE(rd_gate), .GCLK(rd_clk));
   sky130_fd_sc_hd__dlclkp_1 wr_clock_gate (.CLK(CLKD), .GATE(wr_gate), .GCLK(wr_clk));

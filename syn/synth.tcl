@@ -40,10 +40,11 @@ yosys opt_clean -purge
 yosys check -assert
 yosys select -assert-none t:\$*
 yosys select -assert-count 2 t:sky130_fd_sc_hd__dlclkp_1
-yosys select -assert-count 2 t:sky130_fd_sc_hd__dlrtn_1
-yosys select -assert-none t:sky130_fd_sc_hd__dl* t:sky130_fd_sc_hd__dlclkp_1 t:sky130_fd_sc_hd__dlrtn_1 %u %d
+yosys select -assert-count 3 t:sky130_fd_sc_hd__dlrtn_1
+yosys select -assert-count 1 t:sky130_fd_sc_hd__dlrtp_1
+yosys select -assert-none t:sky130_fd_sc_hd__dl* t:sky130_fd_sc_hd__dlclkp_1 t:sky130_fd_sc_hd__dlrtn_1 %u t:sky130_fd_sc_hd__dlrtp_1 %u %d
 yosys select -assert-count 1 t:sky130_fd_sc_hd__clkbuf_16
-yosys select -assert-count 21 t:sky130_fd_sc_hd__dfrtp_1
+yosys select -assert-count 20 t:sky130_fd_sc_hd__dfrtp_1
 yosys select -assert-none t:sky130_fd_sc_hd__df* t:sky130_fd_sc_hd__dfxtp_1 t:sky130_fd_sc_hd__dfrtp_1 %u %d
 yosys select -assert-none t:sky130_fd_sc_hd__sdf* t:sky130_fd_sc_hd__edf*
 

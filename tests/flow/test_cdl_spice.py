@@ -45,11 +45,11 @@ CELLS = kit_cells(KIT, "kit")
 
 EXPECTED_LINES = [
     "Xfooter_gate_nand awake SLEEP VSS VSS VDD VDD footer_gate sky130_fd_sc_hd__nand2b_2",
-    "X_03_ CLKT net19 RST_N VSS VSS VDD VDD ADDR_0 sky130_fd_sc_hd__dfrtp_1",
+    "X_01_ CLKT net20 RST_N VSS VSS VDD VDD ADDR_0 sky130_fd_sc_hd__dfrtp_1",
     "Xfooter_on_driver footer_gate VSS VSS VDD VDD FOOTER_ON sky130_fd_sc_hd__buf_4",
     "Xrd_clock_gate CLKD rd_gate VSS VSS VDD VDD rd_clk sky130_fd_sc_hd__dlclkp_1",
     "Xclock_root CLK VSS VSS VDD VDD CLKT sky130_fd_sc_hd__clkbuf_16",
-    "Xhold3 D_11 VSS VSS VDD VDD net3 sky130_fd_sc_hd__clkdlybuf4s50_1",
+    "Xhold11 D_11 VSS VSS VDD VDD net11 sky130_fd_sc_hd__clkdlybuf4s50_1",
 ]
 
 EXPECTED_PORTS = (
@@ -138,7 +138,7 @@ def test_garbled_netlist_fails(change):
     elif change == "unknown cell":
         text = text.replace("sky130_fd_sc_hd__clkdlybuf4s50_1", "sky130_fd_sc_hd__clkdlybuf4s99_1")
     elif change == "missing node":
-        text = text.replace("Xhold3 D[11] VSS", "Xhold3 VSS")
+        text = text.replace("Xhold11 D[11] VSS", "Xhold11 VSS")
     with pytest.raises(NetlistError):
         convert(text, "case", EXPECTED_PORTS, CELLS)
 

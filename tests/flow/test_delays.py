@@ -44,7 +44,7 @@ def test_decks_put_the_timer_behind_the_clock_root():
     deck = timer_deck(kit.corner("ss"))
     assert "XROOT CLK 0 0 VDD VDD CLKT sky130_fd_sc_hd__clkbuf_16" in deck
     assert "XT CLKT SLEEP" in deck
-    assert deck.count("sky130_fd_sc_hd__dfrtp_1") == 21
+    assert deck.count("sky130_fd_sc_hd__dfrtp_1") == 20
     assert ".temp -40" in deck
     decoder = predecode_deck(kit.corner("ff"))
     assert decoder.count("sky130_fd_sc_hd__dfrtp_1") == 4

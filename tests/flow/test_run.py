@@ -50,7 +50,7 @@ def test_garbled_route_metrics_fail(tmp_path, text):
 # Worst slacks
 
 def test_slacks_from_the_flow():
-    assert worst_slacks(FIXTURES / "timing_slow.log") == {"setup": 0.0, "hold": 0.2257}
+    assert worst_slacks(FIXTURES / "timing_slow.log") == {"setup": 0.0, "hold": 0.247}
 
 
 def test_setup_is_max_and_hold_is_min(tmp_path):
