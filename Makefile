@@ -59,14 +59,17 @@ signoff: all
 
 # what CI runs: a clean build, committed netlists and benches reproduced, tests, sign-off of
 # the drawn column and then of the macro. At most six simulations go at once because a
-# whole-macro run takes about 3 GB.
+# whole-macro run takes about 3 GB. The tables and the logic's flow build side by side, and the
+# tests run beside the column's sign-off, which both take little memory.
 check:
 	rm -rf build
+	$(MAKE) -j2 tables logic
 	$(MAKE) all
 	git diff --exit-code -- blocks benches
 	test -z "$$(git status --porcelain -- blocks benches)"
-	python3 -m pytest -q tests
-	signoff run -j 6 signoff/column.toml | tee build/signoff-column.log
+	python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	signoff run -j 6 signoff/column.toml | tee build/signoff-column.log; \
+	wait $$tests; status=$$?; cat build/pytest.log; exit $$status
 	signoff run -j 6 signoff/smidge8t.toml | tee build/signoff.log
 	cat signoff/pending
 	tail -n 1 build/signoff-column.log | grep -Eq '^SIGNOFF (PASS|OPEN)'

@@ -78,8 +78,10 @@ def orfs(*targets, log, **variables):
         raise FlowError("FLOW_HOME is not set")
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={WORK}", "NUM_CORES=1"]
     command += [f"{name}={value}" for name, value in variables.items()]
+    # The flow runs the same under a parallel make of the project as alone.
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     with open(log, "w") as output:
-        result = subprocess.run(command + list(targets), stdout=output, stderr=subprocess.STDOUT)
+        result = subprocess.run(command + list(targets), stdout=output, stderr=subprocess.STDOUT, env=environment)
     if result.returncode != 0:
         raise FlowError(f"{' '.join(targets)} failed, see {log}")
 
