@@ -173,11 +173,16 @@ The reset test (tb/reset_tb.sv) found ADDR and DIN unknown after a reset with th
 Clock gate enables late against CLKD in the stock flow
 ------------------------------------------------------
 
-The stock OpenROAD flow (flow/run.py) routed the logic without violations but found -1.30 ns of setup slack at the slow corner and -0.26 ns at the fast one. The path was the clock tree (0.50 ns at ss), AWAKE's clock-to-output (0.88 ns) and the AND gate into the clock gate's enable (0.31 ns), against CLKD, which the timer raised 0.80 ns after CLK at ss (simulated on the timer alone). The address registers missed their check against RDEN at the decoder by 0.44 ns for the same reason. The transistor benches did not see it, because they drove the logic's flops straight from the CLK pin's buffer, with no tree, and the kit's cell netlists carry no wiring, so a dfrtp_1 switches in 0.48 ns at ss in ngspice against 0.95 ns in the kit's slow Liberty. Hold on WAKE_DONE into AWAKE missed by 13 ps at both corners.
+In the clean-clone CI run on eb724c6 the stock OpenROAD flow (flow/run.py) routed the logic without violations but found -1.30 ns of setup slack at the slow corner and -0.26 ns at the fast one. The path was the clock tree (0.50 ns at ss), AWAKE's clock-to-output (0.88 ns) and the AND gate into the clock gate's enable (0.31 ns), against CLKD, which the timer raised 0.80 ns after CLK at ss (simulated on the timer alone). The address registers missed their check against RDEN at the decoder by 0.44 ns for the same reason. The transistor benches did not see it, because they drove the logic's flops straight from the CLK pin's buffer, with no tree, and the kit's cell netlists carry no wiring, so a dfrtp_1 switches in 0.48 ns at ss in ngspice against 0.95 ns in the kit's slow Liberty. Hold on WAKE_DONE into AWAKE missed by 13 ps at both corners.
 
-Four changes close it. A hand-placed clkbuf_16 (the clock root) now drives every register and latch, and its output leaves the logic as CLKT to clock the timer, so CLKD lags the registers' own clock and no synthesised tree comes between them (the flow skips CTS on CLK). The read and write enables are decoded by a hand-placed AND4 (and4bb_2) and held by low-transparent latches (dlrtn_1) on the clock root, whose output is settled when the clock rises, so the clock gates see no clock-to-output delay. With the mapped NOR4 in place of the AND4, WAKE_DONE reached the latch 4 ps inside its setup time when SLEEP falls exactly t_WS before the edge at ss, and the AND4 gives it 0.16 ns. The precharge enables are a hand-placed NOR2 and a NAND2 of drive 4 each, because the mapped gates and buffer took 0.81 ns from SLEEP at ss against the 0.80 ns footer step of the wake budget. Last, the CLKD chain's target went from 0.9 to 1.0 ns at ss (L 0.67 to 0.75 um), which gives the address 0.13 ns over its predecode, now simulated at each corner (0.339 ns at ss, 0.176 ns at ff, flow/delays.py) rather than taken as 0.4 ns at both. The flow's resizer could not help here. In its session, with both corners loaded, CLKD keeps the slow corner's delay, so it met false violations that it could not repair, and it left the real paths as they were. The price is about 0.2 ns more read access and wake at ss, from the clock root and the longer CLKD.
+Four changes close it. A hand-placed clkbuf_16 (the clock root) now drives every register and latch, and its output leaves the logic as CLKT to clock the timer, so CLKD lags the registers' own clock and no synthesised tree comes between them (the flow skips CTS on CLK). The read and write requests and the sleep handshake are held by low-transparent latches (dlrtn_1) on the clock root, whose outputs are settled when the clock rises, and each clock gate's enable is a request AND the wake latch, so the clock gates see no clock-to-output delay. The precharge enables are a hand-placed NOR2 and a NAND2 of drive 4 each, because the mapped gates and buffer took 0.81 ns from SLEEP at ss against the 0.80 ns footer step of the wake budget. Last, the CLKD chain's target went from 0.9 to 1.0 ns at ss (L 0.67 to 0.75 um), which gives the address 0.13 ns over its predecode, now simulated at each corner (0.339 ns at ss, 0.176 ns at ff, flow/delays.py) rather than taken as 0.4 ns at both. The flow's resizer could not help here. In its session, with both corners loaded, CLKD keeps the slow corner's delay, so it met false violations that it could not repair, and it left the real paths as they were. The price is about 0.2 ns more read access and wake at ss, from the clock root and the longer CLKD (read access 4.21 ns against 4.00 ns and worst permitted wake 18.48 ns against 18.28 ns in the clean-clone CI run on eef5035). In that run the flow found 0.000 ns of setup slack, the wake latch borrowing with 0.40 ns to spare, 0.123 ns on the next path and 0.046 ns of hold slack.
+
+READY without its access after a late release
+---------------------------------------------
+
+The first form of the enable latches decoded RE, WE, SLEEP and WAKE_DONE into each latch with an AND4, while the AWAKE flop took SLEEP and WAKE_DONE on its own. The clean-clone CI on that logic (92b101e) passed, but the release sweep on it (runs/2026-12-26-release-sweep-enable-latches.md) found a release 3.5 ns before the edge at ss, and 3 ns at fs, that raised READY at the first edge with 8 of 16 bits wrong. WAKE_DONE then rises in the last few hundred picoseconds before the edge, the AWAKE flop caught it and the enable latch, behind its slower AND4, did not, so READY rose at an edge that served no read. Such a release is inside t_WS and not permitted, but the macro must not report an access that it did not make. SLEEP and WAKE_DONE are now sampled once, by a wake latch, which a high-transparent AWAKE latch copies after the edge (together they are AWAKE's flop), and the clock gates' enables are the held requests AND the wake latch. The AWAKE latch's recovery check against a release of RST_N at the falling edge is dropped in the constraints, because its D, the wake latch, is still low then. SLEEP reaches the wake latch through a clkdlybuf4s50_1 for hold, because the flow's hold repair left that path at 7 ps, since it shares its gate with WAKE_DONE.
 
 Hold buffers that leak in one model bin
 ---------------------------------------
 
-The first model run at ss on the routed logic put 378 nA into the logic's sleep current, against 1.3 nA at tt. Each of the 21 dlygate4sd3_1 hold buffers that the flow had placed drew 18 nA. The cell's pfet_01v8_hvt of W = 0.42 um and L = 0.5 um falls in a model bin whose Pclm is negative at ss. ngspice stops on that bin unless model checks are off (ng_nomodcheck, as the benches run), and with them off the device leaks 18 nA at -40 C with VGS = 0, where W = 0.82 um at the same length, or L = 0.18 um, leaks about 2 pA (single-device operating points at ss, tt and ff). The flow now keeps dlygate4sd3_1 out of its cells (DONT_USE_CELLS in flow/config.mk), and hold repair placed clkdlybuf4s50_1 instead, with the same slacks..
+The first model bench run at ss on the routed logic (signoff sim, before commit 9efcc66) put 378 nA into the logic's sleep current, against 1.3 nA at tt. Each of the 21 dlygate4sd3_1 hold buffers that the flow had placed drew 18 nA. The cell's pfet_01v8_hvt of W = 0.42 um and L = 0.5 um falls in a model bin whose Pclm is negative at ss. ngspice stops on that bin unless model checks are off (ng_nomodcheck, as the benches run), and with them off the device leaks 18 nA at -40 C with VGS = 0, where W = 0.82 um at the same length, or L = 0.18 um, leaks about 2 pA (single-device operating points at ss, tt and ff). The flow now keeps dlygate4sd3_1 out of its cells (DONT_USE_CELLS in flow/config.mk), and hold repair placed clkdlybuf4s50_1 instead, with the same slacks..

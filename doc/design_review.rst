@@ -44,7 +44,7 @@ Findings of the first review
      - SLEEP is sampled in two places, so READY and the clock gates can disagree, and an access can be served before the array is awake.
      - high
      - One flop, AWAKE, set by SLEEP low together with WAKE_DONE, decides READY and the clock gates.
-     - ``make release-sweep`` moves SLEEP's fall over one clock period in 0.5 ns steps at ss, fs and sf with the wake bench, recorded in runs/2026-12-25-release-sweep.md: every fall 4 ns or more before an edge was served at that edge and every later one at the next edge or, where WAKE_DONE was already high, at the first, with READY and Q right in all 60 runs (worst wake-to-read 17.12 ns, ss, a fall 3 ns before the edge). Proof run 2 also checks the state of the array when WAKE_DONE rises (case 4 below).
+     - ``make release-sweep`` moves SLEEP's fall over one clock period in 0.5 ns steps at ss, fs and sf with the wake bench, recorded in runs/2026-12-26-release-sweep.md on the wake latch (commit 4edb78d): every fall 4 ns or more before an edge was served at that edge and every later one at the next edge or, where WAKE_DONE was already high, at the first, with READY and Q right in all 60 runs (worst wake-to-read 17.41 ns, ss, a fall 3 ns before the edge). The same sweep on the first form of the enable latches (runs/2026-12-26-release-sweep-enable-latches.md) found a fall 3.5 ns before the edge at ss, and 3 ns at fs, that raised READY at an edge that served no read, which led to the wake latch (design notes). Proof run 2 also checks the state of the array when WAKE_DONE rises (case 4 below).
    * - L2
      - At DC nothing puts the sequencer to sleep, so the retention benches measure an awake macro.
      - high
@@ -59,7 +59,7 @@ Findings of the first review
      - The corner roles were swapped for this kit (sf has the fast NMOS and the slow PMOS).
      - medium
      - fs covers write margin and sf covers hold and read-1 leakage.
-     - ``make crossings`` runs each block's shortest bench at fs and sf at -40 C, ff at 1.62 V and 100 C, and ss and ff with the passives skewed against the transistors, recorded in runs/2026-12-25-crossings.md: every block worked and no row missed there (column margin at least 335 mV with the write done, kick at most 19.3 mV, hold margin at least 524 mV, read access at most 4.00 ns, wake served at its edge with no error).
+     - ``make crossings`` runs each block's shortest bench at fs and sf at -40 C, ff at 1.62 V and 100 C, and ss and ff with the passives skewed against the transistors, recorded in runs/2026-12-25-crossings.md on the logic before the clock root and the wake latch (not run again since): every block worked and no row missed there (column margin at least 335 mV with the write done, kick at most 19.3 mV, hold margin at least 524 mV, read access at most 4.00 ns, wake served at its edge with no error).
    * - L5
      - The read bench's first read has no known previous Q, so a sense amplifier that never resolves can pass.
      - medium
@@ -102,7 +102,7 @@ Cases of the second review
      - The routed clock tree delays the registers but not CLKD, so a clock gate can latch a stale enable or a write can land on the previous address.
      - high
      - The flow must take CLKD from a leaf of the routed clock tree, constrain it with the timer's simulated delay at each corner, and the transistor benches must then simulate the routed netlist.
-     - The flow (flow/run.py) constrains CLKD as a clock with the timer's simulated delay at each corner (0.80 ns at ss, 0.46 ns at ff). It finds -1.30 ns of setup slack at ss into the clock gates' enables, so the failing case is real once a tree is built. The rows flow_setup_slack and flow_hold_slack stay pending, and the transistor benches do not yet simulate the routed netlist.
+     - The timer takes its clock from the logic's clock root (CLKT), one kit clkbuf_16 that clocks every register and latch, and the flow builds no tree on CLK. The constraints give CLKD the timer's delay behind that root at each corner, simulated by flow/delays.py (1.073 ns at ss, 0.611 ns at ff), and the transistor benches simulate the routed netlist (flow/flow.mk). The requests and the sleep handshake are held by latches, so no flop's clock-to-output lies between CLK and the clock gates. In the clean-clone CI run on eef5035 the flow found no violation, 0.000 ns of setup slack (the wake latch borrowing, 0.40 ns to spare, and 0.123 ns on the next path) and 0.046 ns of hold slack, and every binding transistor row passed on the routed logic.
    * - 2
      - A release of SLEEP inside the AWAKE flop's setup window makes WAKE_DONE change at the edge, and the flop can go metastable.
      - high
@@ -140,7 +140,7 @@ Findings of the review of the first landing
      - Minimum-length pfet_01v8 in the periphery leak 50 to 130 nA per um at ff and 100 C, so the sleep current was 11.4 uA against 8 uA.
      - high
      - pfet_01v8_hvt for every periphery PMOS that holds the full supply off in sleep (widened 1.43 times where it times an edge), a long channel for the timer's slow and wake stages, and pfet_01v8_hvt for the bitcell's pull-up, chosen on hold at fs and sf, write at fs and array leakage (the reasons are in ``sizing/bitcell8t.py``). The gm/ID tables cover pfet_01v8_hvt, and every size was rerun against the access, wake and write budgets.
-     - Sleep bench at every corner (``sleep_current`` at ff), and the table of sleep current by block at ff and tt in runs/2026-12-25-sleep-by-block.md.
+     - Sleep bench at every corner (``sleep_current`` at ff), and the table of sleep current by block at ff and tt in runs/2026-12-25-sleep-by-block.md, on the logic before the clock root (its rerun did not finish and is in the pending list).
    * - R2
      - The periphery's leakage, which the footer does not cut, made the sleep current 85 to 97% of the awake idle current at the hot corners.
      - medium
