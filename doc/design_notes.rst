@@ -186,3 +186,17 @@ Hold buffers that leak in one model bin
 ---------------------------------------
 
 The first model bench run at ss on the routed logic (signoff sim, before commit 9efcc66) put 378 nA into the logic's sleep current, against 1.3 nA at tt. Each of the 21 dlygate4sd3_1 hold buffers that the flow had placed drew 18 nA. The cell's pfet_01v8_hvt of W = 0.42 um and L = 0.5 um falls in a model bin whose Pclm is negative at ss. ngspice stops on that bin unless model checks are off (ng_nomodcheck, as the benches run), and with them off the device leaks 18 nA at -40 C with VGS = 0, where W = 0.82 um at the same length, or L = 0.18 um, leaks about 2 pA (single-device operating points at ss, tt and ff). The flow now keeps dlygate4sd3_1 out of its cells (DONT_USE_CELLS in flow/config.mk), and hold repair placed clkdlybuf4s50_1 instead, with the same slacks..
+Awake idle current within the transient's error
+-----------------------------------------------
+
+The clean-clone CI on 92b101e printed an awake idle current of -66 nA at ss, so a sleep-over-idle ratio of -8.8 %. The sleep bench averages the idle current 15 to 35 ns after the wake edge in a transient with a 1 ns step limit, and below 100 nA that average is within the transient's numerical error. The same deck with a 10 ns step limit gave 265 nA idle and 3.4 nA asleep in place of 5.8 nA (runs/2026-12-26-idle-window.md), and the next CI run gave 101 nA. Only ff, where the currents are near 100 nA, gives a fair ratio. A DC measurement of the awake macro is not built, and it is in the pending list.
+
+Sleep current by block not finished on the new logic
+----------------------------------------------------
+
+`make sleep-by-block` on the logic with the clock root did not finish. Both its runs were still early in the transient after 6 CPU minutes, where the earlier logic took under a minute, and one of them had reached 2 ns of simulated time after 100 s. The cause was not found. The datasheet's split by block is from the earlier record, and the rerun is in the pending list.
+
+CI over 45 minutes after the logic's flow joined the build
+----------------------------------------------------------
+
+With the stock flow in the build (about 2 minutes on one core) the clean-clone CI on 3b3a7cc took 46.7 minutes, every bench being 5 to 25 % slower than in the run before on the same machine. The tables now build beside the flow and the tests run beside the column's sign-off, and the run on eef5035 took 44.5 minutes. The bar has little margin on this machine.

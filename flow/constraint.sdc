@@ -66,7 +66,7 @@ set_clock_uncertainty -from [get_clocks {clkd rden wren}] -to [get_clocks clk] $
 
 # Same-edge checks
 # CLKD and the wordline enables rise within a period of CLK, so what the registers launch at a
-# rising edge must reach the decoder at that edge's CLKD, not a period later. The enable latches
+# rising edge must reach the decoder at that edge's CLKD, not a period later. The request and wake latches
 # open at the falling edge, and what they pass is due at the next CLKD, which is the default.
 set_multicycle_path -setup 0 -rise_from [get_clocks clk] -to [get_clocks {clkd rden wren}]
 set_multicycle_path -setup 0 -rise_from [get_clocks clkd] -to [get_clocks {rden wren}]
