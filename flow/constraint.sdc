@@ -17,8 +17,8 @@ set timer_rise [dict create slow 1.073 fast 0.611]
 set timer_fall [dict create slow 1.296 fast 0.690]
 set clk_edge [dict create slow 0.025 fast 0.018]
 set clkd_edge [dict create slow 0.039 fast 0.026]
-set wake_rise [dict create slow 3.168 fast 1.809]
-set wake_fall [dict create slow 0.179 fast 0.097]
+set wake_rise [dict create slow 3.170 fast 1.808]
+set wake_fall [dict create slow 0.196 fast 0.102]
 set predecode [dict create slow 0.339 fast 0.176]
 
 # Corner of the session

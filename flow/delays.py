@@ -14,11 +14,12 @@ from gmid import kit, spice  # noqa: E402
 
 OUT = ROOT / "build" / "flow_delays"
 CELL_LIBRARY = Path("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-CELLS = ["buf_2", "buf_8", "clkbuf_16", "dfrtp_1", "dlclkp_1", "dlrtn_1", "nor2b_1"]
+CELLS = ["buf_2", "buf_8", "clkbuf_16", "clkdlybuf4s50_1", "dfrtp_1", "dlclkp_1", "dlrtn_1", "dlrtp_1",
+         "nand2b_2", "nor2b_2"]
 CORNERS = {"slow": "ss", "fast": "ff"}
 # registers and latches on the clock root, as in rtl/smidge8t_ctrl.sv
 ROOT_FLOPS = 20
-ROOT_LATCHES = 4
+ROOT_LOW_LATCHES = 3
 ROOT_WIRE = "20f"
 ADDRESS_WIRE = "10f"
 
@@ -61,12 +62,16 @@ def timer_deck(corner):
              "* CLK through the bench's buffer into the logic's clock root and its loads", clock(vdd),
              "XROOT CLK 0 0 VDD VDD CLKT sky130_fd_sc_hd__clkbuf_16"]
     lines += [f"XFLOP{index} CLKT 0 VDD 0 0 VDD VDD Q{index} sky130_fd_sc_hd__dfrtp_1" for index in range(ROOT_FLOPS)]
-    lines += [f"XLATCH{index} 0 CLKT VDD 0 0 VDD VDD L{index} sky130_fd_sc_hd__dlrtn_1" for index in range(ROOT_LATCHES)]
+    lines += [f"XLATCH{index} 0 CLKT VDD 0 0 VDD VDD L{index} sky130_fd_sc_hd__dlrtn_1" for index in range(ROOT_LOW_LATCHES)]
+    lines += ["XAWAKE 0 CLKT VDD 0 0 VDD VDD AWAKE sky130_fd_sc_hd__dlrtp_1"]
     lines += [f"CWIRE CLKT 0 {ROOT_WIRE}", "",
               "* SLEEP through a kit buffer, high until 30 ns and again from 40 ns",
               f"VSLEEP SLEEP_SRC 0 PWL(0 {vdd:g} 30n {vdd:g} 30.1n 0 40n 0 40.1n {vdd:g})",
               "XSLEEP SLEEP_SRC 0 0 VDD VDD SLEEP sky130_fd_sc_hd__buf_2",
-              "XAWAKE WAKE_DONE SLEEP 0 0 VDD VDD AWAKE_D sky130_fd_sc_hd__nor2b_1", "",
+              "* SLEEP's and WAKE_DONE's gates in the logic",
+              "XHOLD SLEEP 0 0 VDD VDD SLEEP_LATE sky130_fd_sc_hd__clkdlybuf4s50_1",
+              "XFOOTER AWAKE SLEEP 0 0 VDD VDD FOOTER_GATE sky130_fd_sc_hd__nand2b_2",
+              "XWAKE SLEEP_LATE WAKE_DONE 0 0 VDD VDD WAKE_NEXT sky130_fd_sc_hd__nor2b_2", "",
               "XT CLKT SLEEP 0 0 CLKD SE WAKE_DONE RWL_ACTIVE WWL_ACTIVE VDD 0 timer",
               "* two clock gates and about 5 fF of wire",
               "XG1 CLKD 0 0 0 VDD VDD G1 sky130_fd_sc_hd__dlclkp_1",

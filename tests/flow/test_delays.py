@@ -45,6 +45,10 @@ def test_decks_put_the_timer_behind_the_clock_root():
     assert "XROOT CLK 0 0 VDD VDD CLKT sky130_fd_sc_hd__clkbuf_16" in deck
     assert "XT CLKT SLEEP" in deck
     assert deck.count("sky130_fd_sc_hd__dfrtp_1") == 20
+    assert deck.count("sky130_fd_sc_hd__dlrtn_1") == 3
+    assert deck.count("sky130_fd_sc_hd__dlrtp_1") == 1
+    assert "XWAKE SLEEP_LATE WAKE_DONE 0 0 VDD VDD WAKE_NEXT sky130_fd_sc_hd__nor2b_2" in deck
+    assert "XFOOTER AWAKE SLEEP 0 0 VDD VDD FOOTER_GATE sky130_fd_sc_hd__nand2b_2" in deck
     assert ".temp -40" in deck
     decoder = predecode_deck(kit.corner("ff"))
     assert decoder.count("sky130_fd_sc_hd__dfrtp_1") == 4
