@@ -185,7 +185,8 @@ The first form of the enable latches decoded RE, WE, SLEEP and WAKE_DONE into ea
 Hold buffers that leak in one model bin
 ---------------------------------------
 
-The first model bench run at ss on the routed logic (signoff sim, before commit 9efcc66) put 378 nA into the logic's sleep current, against 1.3 nA at tt. Each of the 21 dlygate4sd3_1 hold buffers that the flow had placed drew 18 nA. The cell's pfet_01v8_hvt of W = 0.42 um and L = 0.5 um falls in a model bin whose Pclm is negative at ss. ngspice stops on that bin unless model checks are off (ng_nomodcheck, as the benches run), and with them off the device leaks 18 nA at -40 C with VGS = 0, where W = 0.82 um at the same length, or L = 0.18 um, leaks about 2 pA (single-device operating points at ss, tt and ff). The flow now keeps dlygate4sd3_1 out of its cells (DONT_USE_CELLS in flow/config.mk), and hold repair placed clkdlybuf4s50_1 instead, with the same slacks..
+The first model bench run at ss on the routed logic (signoff sim, before commit 9efcc66) put 378 nA into the logic's sleep current, against 1.3 nA at tt. Each of the 21 dlygate4sd3_1 hold buffers that the flow had placed drew 18 nA. The cell's pfet_01v8_hvt of W = 0.42 um and L = 0.5 um falls in a model bin whose Pclm is negative at ss. ngspice stops on that bin unless model checks are off (ng_nomodcheck, as the benches run), and with them off the device leaks 18 nA at -40 C with VGS = 0, where W = 0.82 um at the same length, or L = 0.18 um, leaks about 2 pA (single-device operating points at ss, tt and ff). The flow now keeps dlygate4sd3_1 out of its cells (DONT_USE_CELLS in flow/config.mk), and hold repair placed clkdlybuf4s50_1 instead, with the same slacks.
+
 Awake idle current within the transient's error
 -----------------------------------------------
 
@@ -200,3 +201,13 @@ CI over 45 minutes after the logic's flow joined the build
 ----------------------------------------------------------
 
 With the stock flow in the build (about 2 minutes on one core) the clean-clone CI on 3b3a7cc took 46.7 minutes, every bench being 5 to 25 % slower than in the run before on the same machine. The tables now build beside the flow and the tests run beside the column's sign-off, and the run on eef5035 took 44.5 minutes. The bar has little margin on this machine.
+
+Flow delays from a stale timer deck
+-----------------------------------
+
+The deck with which flow/delays.py simulates the timer for flow/constraint.sdc still loaded SLEEP and WAKE_DONE with the nor2b_1 of an earlier AWAKE flop and put four dlrtn_1 on the clock root, after the logic had moved to a clkdlybuf4s50_1, a nor2b_2 and a nand2b_2 on those pins and three dlrtn_1 with one dlrtp_1 on the root. The deck now carries the gates that the logic has, and a test checks them. Regenerated, the timer's CLK to CLKD figures stayed as they were, WAKE_DONE's rise moved by 2 ps and its fall by 17 ps at ss and 5 ps at ff. The routed netlist did not change. In the clean-clone CI run on eac17ef the setup slack stayed at 0.000 ns, with the wake latch's borrow 0.39 ns short of its limit and 0.121 ns on the next path (0.40 and 0.123 ns before), and the hold slack stayed at 0.046 ns.
+
+CI at its limit after the flow's fixes
+--------------------------------------
+
+The landing of the clock root and the wake latch took 45.8 minutes in CI and 47.3 minutes in a rerun of the same commit, against 45. About 231 CPU minutes of whole-macro runs in six slots set that time. About 18 s of each run goes to expanding the kit's transistor subcircuits, which no option changes, and about 70 % of each transient to evaluating the devices. Trials on the read, proof and hold decks (runs/2026-12-26-solver-options.md) showed that the proof's rejected steps are truncation-error rejections, not convergence failures, and that at tt the static sleeping macro of the hold bench takes nearly twice the Newton iterations a step under the trapezoidal rule. The proof and read decks now let ngspice bypass devices whose terminals have not moved, which cut a 200 ns slice of the proof from 212 to 168 s and a read at ss by about an eighth of its run, with the figures moving by at most 0.02 ns and 3 mV. The hold deck integrates by Gear, which halved its transient at tt and moved the hold margin by under 1 mV. Bypass stays out of the hold and sleep decks, because in a hold sweep it let the sleeping macro's VVSS drift by 1 mV, a sign of stale device currents on a node held by nanoamperes. Gear in the proof and read decks took more steps and was slower, and the damped trapezoidal rule (``xmu``) moved the read access by 4 to 13 %, so neither was kept. Q loaded by a kit inverter in place of a kit flip-flop saved about 8 % of a read but made the access 45 ps faster, so the benches keep the flip-flop. A DC sweep in place of the hold bench's slow transient took ten times as long, because every point of the sleeping macro needed about 90 Newton iterations. The clean-clone CI on eac17ef took 42.5 minutes, with every figure within 0.1 ns or 3 mV of the run on eef5035.

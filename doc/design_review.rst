@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any block was built, a second review added five cases, and a review of the first landing added six more. Each finding below is kept with the failing case it describes, how bad it would be, what we changed, and the test or run that watches it now. Where the covering test belongs to a part that is not built yet, the row says so, and the part is on the pending list in ``signoff/pending``.
+The plan was reviewed before any block was built, a second review added five cases, a review of the first landing added six more, and a review of the third landing added five. Each finding below is kept with the failing case it describes, how bad it would be, what we changed, and the test or run that watches it now. Where the covering test belongs to a part that is not built yet, the row says so, and the part is on the pending list in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -102,7 +102,7 @@ Cases of the second review
      - The routed clock tree delays the registers but not CLKD, so a clock gate can latch a stale enable or a write can land on the previous address.
      - high
      - The flow must take CLKD from a leaf of the routed clock tree, constrain it with the timer's simulated delay at each corner, and the transistor benches must then simulate the routed netlist.
-     - The timer takes its clock from the logic's clock root (CLKT), one kit clkbuf_16 that clocks every register and latch, and the flow builds no tree on CLK. The constraints give CLKD the timer's delay behind that root at each corner, simulated by flow/delays.py (1.073 ns at ss, 0.611 ns at ff), and the transistor benches simulate the routed netlist (flow/flow.mk). The requests and the sleep handshake are held by latches, so no flop's clock-to-output lies between CLK and the clock gates. In the clean-clone CI run on eef5035 the flow found no violation, 0.000 ns of setup slack (the wake latch borrowing, 0.40 ns to spare, and 0.123 ns on the next path) and 0.046 ns of hold slack, and every binding transistor row passed on the routed logic.
+     - The timer takes its clock from the logic's clock root (CLKT), one kit clkbuf_16 that clocks every register and latch, and the flow builds no tree on CLK. The constraints give CLKD the timer's delay behind that root at each corner, simulated by flow/delays.py (1.073 ns at ss, 0.611 ns at ff), and the transistor benches simulate the routed netlist (flow/flow.mk). The requests and the sleep handshake are held by latches, so no flop's clock-to-output lies between CLK and the clock gates. In the clean-clone CI run on eac17ef the flow found no violation, 0.000 ns of setup slack (the wake latch borrowing, 0.39 ns to spare, and 0.121 ns on the next path) and 0.046 ns of hold slack, and every binding transistor row passed on the routed logic.
    * - 2
      - A release of SLEEP inside the AWAKE flop's setup window makes WAKE_DONE change at the edge, and the flop can go metastable.
      - high
@@ -166,3 +166,43 @@ Findings of the review of the first landing
      - low
      - At most six ngspice runs at once (``signoff run -j 6``), helpers' runs included while designing.
      - CI's own ``-j 6``.
+
+Findings of the review of the third landing
+-------------------------------------------
+
+The landing of the model, the logic's testbench, reset test and flow, and the datasheet was reviewed with a clean-clone CI run, the netlists, the traces and single-device operating points. R7 to R10 are open and are answered together with the drawn leaves. The review of the plan to draw the whole macro (D1 to D6) is likewise answered by the drawn macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - The sleep and idle currents at tt, ss and sf are mostly the simulator's gmin, so the sleep ratio is a fair figure only at ff.
+     - medium
+     - Open: the small currents are to be measured with gmin lowered and the idle current settled.
+     - Pending list, ``sleep_ratio_idle``.
+   * - R8
+     - ``make sleep-by-block`` stalls on the present logic, so the datasheet's split by block is from the earlier logic.
+     - low
+     - Open: the cause is not found yet.
+     - Pending list, ``sleep_by_block_rerun``.
+   * - R9
+     - The crossings of the ranges last ran before the clock root, the wake latch and the request latches.
+     - low
+     - Open: ``make crossings`` has not been run on the present logic.
+     - runs/2026-12-25-crossings.md, on the earlier logic.
+   * - R10
+     - READY dips and rings in the wake trace, and CLK undershoots at each edge, which the trapezoidal rule can cause.
+     - low
+     - Open for the wake and proof decks. The hold deck now integrates by Gear, because at tt its static macro took nearly twice the Newton iterations a step under the trapezoidal rule.
+     - runs/2026-12-26-solver-options.md for the hold deck. The wake reruns with Gear and a 5 ps step are not made yet.
+   * - R11
+     - CI took 45.1 and 45.8 minutes against 45 before any leaf is drawn.
+     - low
+     - The proof and read decks bypass devices whose terminals have not moved, and the hold deck integrates by Gear, with the figures unchanged within 0.1 ns and 3 mV (runs/2026-12-26-solver-options.md). The clean-clone CI on eac17ef took 42.5 minutes. The leaves' own checks will need their own time (D2).
+     - The README's CI section, from the clean-clone run.

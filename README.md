@@ -46,22 +46,22 @@ One bit column is drawn (layout/, gdstk): sixteen cells at a 3.95 um pitch, the 
 | sleep_current | at most 8 uA | 0.093 uA | ff | schematic, extracted column | met |
 | active_power | at most 1 mW | 0.546 mW | tt | schematic, extracted column | met |
 | vref_kick (own row), sixteen sense amplifiers | at most 30 mV | 24.1 mV | ff | schematic | met |
-| model_access, model against transistors | within 15 % | 1.75 % | ff | model, schematic with extracted column | met |
+| model_access, model against transistors | within 15 % | 1.72 % | ff | model, schematic with extracted column | met |
 | logic_bench, failed checks | 0 | 0 | | model | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | RTL, Icarus | met |
 | flow_violations | 0 | 0 | | routed logic | met |
-| flow_setup_slack | at least 0 ns | 0.000 ns (the wake latch borrowing, 0.40 ns of borrow to spare; 0.123 ns on the next path) | slow and fast | routed logic | met |
+| flow_setup_slack | at least 0 ns | 0.000 ns (the wake latch borrowing, 0.39 ns of borrow to spare; 0.121 ns on the next path) | slow and fast | routed logic | met |
 | flow_hold_slack | at least 0 ns | 0.046 ns | fast | routed logic | met |
 | wake_to_read_fast (stretch) | at most 10 ns | 18.48 ns | ss | schematic, extracted column | missed |
 | sleep_ratio (stretch) | at most 25 % | 59.1 % at ff (74.9 % fs, 24.3 % sf, 18.7 % tt, 11.0 % ss) | ff | schematic, extracted column | missed at ff; the other corners are not valid figures (below) |
 
-The figures are from the clean-clone `.ci/run` of 2026-12-26 on commit eef5035 (44.5 minutes), in which both sign-offs, the drawn column's and the macro's, ended SIGNOFF PASS. doc/datasheet.md gives every figure at every corner. "Schematic, extracted column" means that every block is simulated from its schematic except the drawn column, which is Magic's extraction with capacitance, and the logic is the routed netlist of the stock OpenROAD flow. The drawn column's own configuration (DRC in KLayout and Magic, LVS in netgen, extraction, its rows and its layout fault) passed in the same run, and the three planted faults of the macro failed their rows as they should: a length slip in the read wordline driver and one in the sense-enable chain (read_access), and the clock gates without the wake latch (logic_bench). A fourth, FOOTER_ON without its asynchronous term, runs outside CI (`make footer-fault`). In runs/2026-12-26-footer-fault.md (on the first form of the enable latches, commit 9efcc66) it moved the wake-to-read at ss from 8.41 ns to 12.96 ns with 8 wrong bits.
+The figures are from the clean-clone `.ci/run` of 2026-12-26 on commit eac17ef (42.5 minutes), in which both sign-offs, the drawn column's and the macro's, ended SIGNOFF PASS. doc/datasheet.md gives every figure at every corner. "Schematic, extracted column" means that every block is simulated from its schematic except the drawn column, which is Magic's extraction with capacitance, and the logic is the routed netlist of the stock OpenROAD flow. The drawn column's own configuration (DRC in KLayout and Magic, LVS in netgen, extraction, its rows and its layout fault) passed in the same run, and the three planted faults of the macro failed their rows as they should: a length slip in the read wordline driver and one in the sense-enable chain (read_access), and the clock gates without the wake latch (logic_bench). A fourth, FOOTER_ON without its asynchronous term, runs outside CI (`make footer-fault`). In runs/2026-12-26-footer-fault.md (on the first form of the enable latches, commit 9efcc66) it moved the wake-to-read at ss from 8.41 ns to 12.96 ns with 8 wrong bits.
 
-The flow's setup slack is 0.000 ns because the wake latch borrows time from the clock's low phase when WAKE_DONE arrives late. The borrow has 0.40 ns to spare at ss, and the next worst paths, from the wake latch to the clock gates and from the address registers to the decoder against RDEN, have 0.123 and 0.130 ns.
+The flow's setup slack is 0.000 ns because the wake latch borrows time from the clock's low phase when WAKE_DONE arrives late. The borrow has 0.39 ns to spare at ss, and the next worst paths, from the wake latch to the clock gates and from the address registers to the decoder against RDEN, have 0.121 and 0.130 ns.
 
-The sleep current at ff is 93 nA, and VVSS sleeps at 242 to 476 mV over the corners. The proof also prints `wake_run2_ns`, the wake-to-read of a release exactly t_WS before the serving edge: 6.09 to 8.39 ns over the five corners, against 16.24 to 18.48 ns for the worst permitted release. The release sweep (runs/2026-12-26-release-sweep.md, commit 4edb78d) moved SLEEP's fall over one clock period in 0.5 ns steps at ss, fs and sf: every fall at least t_WS before an edge was served at that edge, every later one at the next edge or already at the first, with no wrong bit in the 60 runs, and the worst wake-to-read was 17.41 ns. On the first form of the enable latches (commit 92b101e) the same sweep found releases inside t_WS that raised READY at an edge that served no read (runs/2026-12-26-release-sweep-enable-latches.md and doc/design_notes.rst). The crossings of the ranges (runs/2026-12-25-crossings.md, commit 135755e) found no miss, but they ran on the logic before the clock root and the enable latches and have not been run again. The sleep current by block (runs/2026-12-25-sleep-by-block.md) was taken on the logic before the clock root. `make sleep-by-block` on the present logic did not finish: after 6 CPU minutes its runs were still early in the transient, where the earlier logic took under a minute, and the cause is not yet found. It is in the pending list.
+The sleep current at ff is 93 nA, and VVSS sleeps at 242 to 476 mV over the corners. The proof also prints `wake_run2_ns`, the wake-to-read of a release exactly t_WS before the serving edge: 6.09 to 8.30 ns over the five corners, against 16.24 to 18.48 ns for the worst permitted release. The release sweep (runs/2026-12-26-release-sweep.md, commit 4edb78d) moved SLEEP's fall over one clock period in 0.5 ns steps at ss, fs and sf: every fall at least t_WS before an edge was served at that edge, every later one at the next edge or already at the first, with no wrong bit in the 60 runs, and the worst wake-to-read was 17.41 ns. On the first form of the enable latches (commit 92b101e) the same sweep found releases inside t_WS that raised READY at an edge that served no read (runs/2026-12-26-release-sweep-enable-latches.md and doc/design_notes.rst). The crossings of the ranges (runs/2026-12-25-crossings.md, commit 135755e) found no miss, but they ran on the logic before the clock root and the enable latches and have not been run again. The sleep current by block (runs/2026-12-25-sleep-by-block.md) was taken on the logic before the clock root. `make sleep-by-block` on the present logic did not finish: after 6 CPU minutes its runs were still early in the transient, where the earlier logic took under a minute, and the cause is not yet found. It is in the pending list.
 
-The sleep bench averages the awake idle current 15 to 35 ns after the wake edge. At tt, ss, sf and fs the idle and sleep currents are a few nA to a few tens of nA, and there the average is within the numerical error of the transient. At ss the idle figure was -66 nA in the run on 92b101e and 101 nA in the next, on the same sleep deck, and a run of that deck to 3 us with a 10 ns step limit in place of 1 ns gave 265 nA idle and 3.4 nA asleep in place of 5.8 nA (runs/2026-12-26-idle-window.md). The sleep_ratio stretch row is therefore a fair figure at ff alone, where the two runs give 92.7 and 94.0 nA asleep and 157 and 177 nA idle (59 % and 53 %). The model's sleep current, from operating points of each block, is the better figure at the other corners (datasheet). A DC measurement of the awake idle current is not built, and it is in the pending list, signoff/pending, beside two finds in the shared kit notes.
+The sleep bench averages the awake idle current 15 to 35 ns after the wake edge. At tt, ss, sf and fs the idle and sleep currents are a few nA to a few tens of nA, and there the average is within the numerical error of the transient. At ss the idle figure was -66 nA in the run on 92b101e and 101 nA in the next, on the same sleep deck, and a run of that deck to 3 us with a 10 ns step limit in place of 1 ns gave 265 nA idle and 3.4 nA asleep in place of 5.8 nA (runs/2026-12-26-idle-window.md). The sleep_ratio stretch row is therefore a fair figure at ff alone, where the two runs give 92.7 and 94.0 nA asleep and 157 and 177 nA idle (59 % and 53 %). The model's sleep current, from operating points of each block, is the better figure at the other corners (datasheet). A DC measurement of the awake idle current is not built, and it is in the pending list, signoff/pending.
 
 ## Getting started
 
@@ -112,18 +112,19 @@ Synchronous inputs are set up before the rising edge. SLEEP's fall has a mandato
 
 ## CI time
 
-CI builds the tables side by side with the logic (Yosys, then the stock OpenROAD flow, about 2 minutes on one core), then the sizes and the column's layout, runs the Python tests beside the drawn column's sign-off and then signs off the macro with `signoff run -j 6`. At most six simulations run at once, because every whole-macro run holds about 3 GB. The clean-clone `.ci/run` of 2026-12-26 on commit eef5035 (8 cores, `../shared` beside the clone) took 44.5 minutes and 255 CPU minutes, within the 45 minutes that this stage aims at but over the 30 minutes that CI aims at. The build, the tests and the column's sign-off took 4.0 minutes, the macro's benches 39.3 minutes and its three planted faults 76 s. The run before it, on 3b3a7cc with the same design but a serial build, took 46.7 minutes, and the one on 92b101e 42.8 minutes, so this machine's speed moves the total by a few minutes. The macro's benches, with each run's time taken from its own run folder while six ran at once:
+CI builds the tables side by side with the logic (Yosys, then the stock OpenROAD flow, about 2 minutes on one core), then the sizes and the column's layout, runs the Python tests beside the drawn column's sign-off and then signs off the macro with `signoff run -j 6`. At most six simulations run at once, because every whole-macro run holds about 3.4 GB. The clean-clone `.ci/run` of 2026-12-26 on commit eac17ef (8 cores, `../shared` beside the clone, empty HOME) took 42.5 minutes, within the 45 minutes that this stage aims at but over the 30 minutes that CI aims at. The build, the tests and the column's sign-off took 3.6 minutes, the macro's benches 37.6 minutes and its three planted faults 73 s. The same design without the solver options below took 44.5 minutes on eef5035, 45.8 minutes in its landing and 47.3 minutes in a rerun, so this machine's speed moves the total by a few minutes. The macro's benches, with each run's time taken from its own run folder while six ran at once:
 
 | Bench | Runs | Minutes in all | One run |
 |---|---:|---:|---|
-| proof | 5 | 102.8 | 18.6 to 23.6 min |
-| read | 52 | 58.6 | 62 to 81 s |
-| hold | 100 | 49.4 | 24 to 43 s |
-| model | 5 | 8.1 | 94 to 102 s |
-| sleep | 5 | 4.4 | 49 to 55 s |
-| sense | 5 | 3.5 | 39 to 45 s |
-| power | 1 | 2.5 | 149 s |
-| flow | 1 | 2.1 | 126 s |
+| proof | 5 | 92.8 | 16.8 to 20.5 min |
+| read | 52 | 55.2 | 56 to 75 s |
+| hold | 100 | 52.3 | 27 to 50 s |
+| model | 5 | 8.5 | 98 to 107 s |
+| sleep | 5 | 4.8 | 50 to 62 s |
+| sense | 5 | 3.5 | 38 to 49 s |
+| power | 1 | 2.9 | 172 s |
+| flow | 1 | 2.4 | 142 s |
 | logic, reset | 1 each | under 0.1 | |
 
-About 13 to 17 s of every whole-macro run goes to expanding the kit's 4300 transistor subcircuits. The hold runs were 39 to 159 s before the sleeping macro's cells were pinned by switches instead of `.ic`. What was tried to shorten CI is in doc/design_notes.rst.
+About 18 s of every whole-macro run goes to expanding the kit's transistor subcircuits, and about 70 % of its transient to evaluating the devices. The proof and read decks let ngspice bypass devices whose terminals have not moved, and the hold deck integrates by Gear, which the trials in runs/2026-12-26-solver-options.md chose. What else was tried to shorten CI is in doc/design_notes.rst.
+

@@ -35,24 +35,24 @@ Wake starts without a clock. FOOTER_ON is the OR of AWAKE and SLEEP low, so the 
 | Synchronous inputs | set up before the rising edge | the benches change them at the falling edge |
 | t_WS, SLEEP fall to the serving edge | at least 4 ns | a later fall is served one edge later |
 | Read access, CLK to Q | 4.21 ns at -40 C, 4.06 ns at 100 C | ss, 1.62 V, extracted column |
-| Wake to read, release exactly t_WS before the edge | 6.09 to 8.39 ns | over the five corners |
+| Wake to read, release exactly t_WS before the edge | 6.09 to 8.30 ns | over the five corners |
 | Wake to read, worst permitted release | 16.24 to 18.48 ns | over the five corners, at most 20 ns |
 
 A release just too late for an edge waits one clock period more, so the worst permitted wake-to-read is one period plus t_WS plus the read access. The release sweep (runs/2026-12-26-release-sweep.md) moved SLEEP's fall over one period in 0.5 ns steps at ss, fs and sf and found every fall at least t_WS before an edge served at that edge, every later fall served at the next edge or the first, and no wrong bit.
 
 ## Figures
 
-Every figure below comes from the clean-clone CI run of 2026-12-26 on commit eef5035. "Schematic, extracted column" means that every block is simulated from its schematic except the drawn column, which is Magic's extraction with capacitance. Mismatch rows give the worst sample of each corner.
+Every figure below comes from the clean-clone CI run of 2026-12-26 on commit eac17ef. "Schematic, extracted column" means that every block is simulated from its schematic except the drawn column, which is Magic's extraction with capacitance. Mismatch rows give the worst sample of each corner.
 
 | Figure | Limit | tt | ss | ff | sf | fs | View |
 |---|---|---:|---:|---:|---:|---:|---|
 | Wrong bits over the proof | 0 | 0 | 0 | 0 | 0 | 0 | schematic, extracted column |
-| Wake to read, worst permitted release (ns) | at most 20 | 16.74 | 18.48 | 16.24 | 17.45 | 17.34 | schematic, extracted column |
-| Wake to read, release exactly t_WS before the edge (ns) |  | 6.64 | 8.39 | 6.09 | 7.38 | 7.34 | schematic, extracted column |
+| Wake to read, worst permitted release (ns) | at most 20 | 16.75 | 18.48 | 16.24 | 17.45 | 17.34 | schematic, extracted column |
+| Wake to read, release exactly t_WS before the edge (ns) |  | 6.66 | 8.30 | 6.09 | 7.37 | 7.34 | schematic, extracted column |
 | Read access, CLK to Q (ns) | at most 5 |  | 4.21 at -40 C, 4.06 at 100 C |  |  |  | schematic, extracted column |
 | Read margin, worst of 10 mismatch samples (mV) | at least 120 | 334 | 341 | 331 | 328 | 334 | schematic, extracted column |
 | Read margin of the column alone, worst of 10 samples (mV) | at least 120 | 335 | 332 | 362 | 346 | 338 | extracted column |
-| Hold SNM, worst of 20 mismatch samples (mV) | at least 120 | 603 | 446 | 560 | 458 | 252 | schematic test cell, VVSS from the macro |
+| Hold SNM, worst of 20 mismatch samples (mV) | at least 120 | 601 | 445 | 560 | 458 | 252 | schematic test cell, VVSS from the macro |
 | Sleep current (nA) | at most 8000 at ff | 9.2 | 11.1 | 93.2 | 24.2 | 42.8 | schematic, extracted column |
 | Awake idle current, clock stopped (nA) |  | 49.3 | 100.9 | 157.8 | 99.9 | 57.1 | schematic, extracted column |
 | Sleep over idle current (%) | at most 25 (stretch) | 18.7 | 11.0 | 59.1 | 24.3 | 74.9 | schematic, extracted column |
@@ -61,7 +61,7 @@ Every figure below comes from the clean-clone CI run of 2026-12-26 on commit eef
 | VREF kick, sixteen sense amplifiers (mV) | at most 30 | 17.4 | 12.0 | 24.1 | 15.6 | 14.3 | schematic |
 | Read-1 threshold, least RBL above VREF read as 1 (mV) |  | 78 | 70 | 91 | 76 | 64 | schematic |
 | Model read access (ns) |  | 2.60 | 4.21 | 2.08 | 3.37 | 3.36 | model |
-| Model against transistors, read access (%) | at most 15 | 1.15 | 0.12 | 1.75 | 0.01 | 0.04 | model, schematic with extracted column |
+| Model against transistors, read access (%) | at most 15 | 1.16 | 0.11 | 1.72 | 0.01 | 0.04 | model, schematic with extracted column |
 | Model wake to read, release t_WS before the edge (ns) |  | 6.60 | 8.21 | 6.08 | 7.37 | 7.36 | model |
 | Model sleep current (nA) |  | 4.9 | 3.5 | 94.1 | 20.6 | 44.8 | model |
 
@@ -77,7 +77,7 @@ The logic and its flow, from the same run:
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.000 ns | routed logic |
 | Worst hold slack, same corners | at least 0 ns | 0.046 ns | routed logic |
 
-The setup slack is 0.000 ns because the wake latch borrows time from the clock's low phase when WAKE_DONE arrives late, 0.8 ns before the edge at ss. The borrow has 0.40 ns to spare, and the next worst paths, from the wake latch to the clock gates and from the address registers to the decoder against RDEN, have 0.123 and 0.130 ns. The hold slack's path is WE into its request latch at the fast corner. The logic has no clock tree. One kit clkbuf_16 clocks every register and latch and, through CLKT, the timer, so CLKD lags the registers' own clock, and the transistor benches simulate the routed netlist.
+The setup slack is 0.000 ns because the wake latch borrows time from the clock's low phase when WAKE_DONE arrives late, 0.8 ns before the edge at ss. The borrow has 0.39 ns to spare, and the next worst paths, from the wake latch to the clock gates and from the address registers to the decoder against RDEN, have 0.121 and 0.130 ns. The hold slack's path is WE into its request latch at the fast corner. The logic has no clock tree. One kit clkbuf_16 clocks every register and latch and, through CLKT, the timer, so CLKD lags the registers' own clock, and the transistor benches simulate the routed netlist.
 
 ## Curves
 
@@ -101,7 +101,7 @@ The drawn bit column, on its side in two halves: the sense amplifier at the top 
 
 ![The drawn bit column](column_layout.png)
 
-The curves are written by benches/datasheet_plots.py (`make datasheet-plots`) from the run folders of a macro sign-off and from the sleep-by-block record; the column's picture by layout/picture.py.
+The curves are written by benches/datasheet_plots.py (`make datasheet-plots`) from the run folders of the macro sign-off in the clean-clone CI run on eac17ef and from the sleep-by-block record; the column's picture by layout/picture.py.
 
 ## Feedback and start-up
 

@@ -67,6 +67,21 @@ fs, mismatch samples 1 to 3 (VVSS equal to the last digit in both):
 | 2 | 341.75 | 341.44 | 9.2 | 9.0 |
 | 3 | 334.68 | 334.28 | | |
 
+## Where a run's time goes
+
+`rusage all` on the read deck at tt, -40 C, with `bypass=1`: 13.9 s of subcircuit and parameter
+expansion and 5.3 s of parsing before the transient, then 52.3 s of transient, of which 37.6 s
+loading the devices, 7.6 s factoring, 1.5 s solving and 2.0 s in truncation-error estimates.
+
+## Two more trials, not kept
+
+- Q loaded by a kit inv_1 in place of the kit dfxtp_1 (read, tt, -40 C, `bypass=1`): 71.3 s wall
+  against 77.2 s, but access_ns 2.52157 against 2.56657 and margin_mv 346.528 against 344.410. The
+  lighter load flatters the access, so the benches keep the flip-flop.
+- The hold sweep as a DC sweep of VSWEEP (tt, mismatch sample 1, default options):
+  9195 Newton iterations and 176 s of analysis for 101 points, against 636 iterations and 15.7 s for
+  the transient. VVSS 266.412 mV in both.
+
 ## What was kept
 
 - `bypass=1` in the proof and read decks, where the figures moved by at most 0.02 ns and 3 mV.
