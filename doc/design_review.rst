@@ -29,7 +29,7 @@ Findings of the first review
      - In 1 us of sleep the array leaks so little when cold that VVSS barely rises, so the proof never wakes from a lowered supply.
      - medium
      - Run 2 of the proof starts from the DC solution of the sleeping macro with VVSS at its clamp level.
-     - Proof bench run 2 checks VVSS against its DC level at release. The planted fault tests/faults/footer_without_async.patch removes the asynchronous term of FOOTER_ON, and `make footer-fault` runs the wake bench at ss, released exactly t_WS before the edge, on the macro and on a patched copy. It is outside CI, because the fault is judged on a whole-macro transient. In runs/2026-12-26-footer-fault.md (commit 9efcc66) wake_read_ns moved from 8.41 ns with no wrong bit to 12.96 ns with 8 wrong bits.
+     - Proof bench run 2 checks VVSS against its DC level at release. The planted fault tests/faults/footer_without_async.patch removes the asynchronous term of FOOTER_ON, and `make footer-fault` runs the wake bench at ss, released exactly t_WS before the edge, on the macro and on a patched copy. It is outside CI, because the fault is judged on a whole-macro transient. In runs/2026-12-26-footer-fault.md (commit 053b34c) wake_read_ns moved from 8.35 ns with no wrong bit to 12.96 ns with 8 wrong bits, and on the first form of the enable latches (runs/2026-12-26-footer-fault-enable-latches.md, commit 9efcc66) from 8.41 to 12.96 ns.
    * - O4
      - A checkerboard holds two distinct words, so address aliasing and crossed bits pass.
      - high
@@ -204,5 +204,5 @@ The landing of the model, the logic's testbench, reset test and flow, and the da
    * - R11
      - CI took 45.1 and 45.8 minutes against 45 before any leaf is drawn.
      - low
-     - The proof and read decks bypass devices whose terminals have not moved, and the hold deck integrates by Gear, with the figures unchanged within 0.1 ns and 3 mV (runs/2026-12-26-solver-options.md). The clean-clone CI on eac17ef took 42.5 minutes. The leaves' own checks will need their own time (D2).
+     - The proof and read decks bypass devices whose terminals have not moved, and the hold deck integrates by Gear, with the figures unchanged within 0.1 ns and 3 mV (runs/2026-12-26-solver-options.md). The clean-clone CI on eac17ef took 42.5 minutes, and a second on 053b34c 41.6 minutes. The leaves' own checks will need their own time (D2).
      - The README's CI section, from the clean-clone run.

@@ -55,7 +55,7 @@ One bit column is drawn (layout/, gdstk): sixteen cells at a 3.95 um pitch, the 
 | wake_to_read_fast (stretch) | at most 10 ns | 18.48 ns | ss | schematic, extracted column | missed |
 | sleep_ratio (stretch) | at most 25 % | 59.1 % at ff (74.9 % fs, 24.3 % sf, 18.7 % tt, 11.0 % ss) | ff | schematic, extracted column | missed at ff; the other corners are not valid figures (below) |
 
-The figures are from the clean-clone `.ci/run` of 2026-12-26 on commit eac17ef (42.5 minutes), in which both sign-offs, the drawn column's and the macro's, ended SIGNOFF PASS. doc/datasheet.md gives every figure at every corner. "Schematic, extracted column" means that every block is simulated from its schematic except the drawn column, which is Magic's extraction with capacitance, and the logic is the routed netlist of the stock OpenROAD flow. The drawn column's own configuration (DRC in KLayout and Magic, LVS in netgen, extraction, its rows and its layout fault) passed in the same run, and the three planted faults of the macro failed their rows as they should: a length slip in the read wordline driver and one in the sense-enable chain (read_access), and the clock gates without the wake latch (logic_bench). A fourth, FOOTER_ON without its asynchronous term, runs outside CI (`make footer-fault`). In runs/2026-12-26-footer-fault.md (on the first form of the enable latches, commit 9efcc66) it moved the wake-to-read at ss from 8.41 ns to 12.96 ns with 8 wrong bits.
+The figures are from the clean-clone `.ci/run` of 2026-12-26 on commit eac17ef (42.5 minutes), in which both sign-offs, the drawn column's and the macro's, ended SIGNOFF PASS. doc/datasheet.md gives every figure at every corner. "Schematic, extracted column" means that every block is simulated from its schematic except the drawn column, which is Magic's extraction with capacitance, and the logic is the routed netlist of the stock OpenROAD flow. The drawn column's own configuration (DRC in KLayout and Magic, LVS in netgen, extraction, its rows and its layout fault) passed in the same run, and the three planted faults of the macro failed their rows as they should: a length slip in the read wordline driver and one in the sense-enable chain (read_access), and the clock gates without the wake latch (logic_bench). A fourth, FOOTER_ON without its asynchronous term, runs outside CI (`make footer-fault`). In runs/2026-12-26-footer-fault.md (commit 053b34c) it moved the wake-to-read at ss from 8.35 ns to 12.96 ns with 8 wrong bits, as it had on the first form of the enable latches (runs/2026-12-26-footer-fault-enable-latches.md, commit 9efcc66, 8.41 to 12.96 ns).
 
 The flow's setup slack is 0.000 ns because the wake latch borrows time from the clock's low phase when WAKE_DONE arrives late. The borrow has 0.39 ns to spare at ss, and the next worst paths, from the wake latch to the clock gates and from the address registers to the decoder against RDEN, have 0.121 and 0.130 ns.
 
@@ -112,7 +112,7 @@ Synchronous inputs are set up before the rising edge. SLEEP's fall has a mandato
 
 ## CI time
 
-CI builds the tables side by side with the logic (Yosys, then the stock OpenROAD flow, about 2 minutes on one core), then the sizes and the column's layout, runs the Python tests beside the drawn column's sign-off and then signs off the macro with `signoff run -j 6`. At most six simulations run at once, because every whole-macro run holds about 3.4 GB. The clean-clone `.ci/run` of 2026-12-26 on commit eac17ef (8 cores, `../shared` beside the clone, empty HOME) took 42.5 minutes, within the 45 minutes that this stage aims at but over the 30 minutes that CI aims at. The build, the tests and the column's sign-off took 3.6 minutes, the macro's benches 37.6 minutes and its three planted faults 73 s. The same design without the solver options below took 44.5 minutes on eef5035, 45.8 minutes in its landing and 47.3 minutes in a rerun, so this machine's speed moves the total by a few minutes. The macro's benches, with each run's time taken from its own run folder while six ran at once:
+CI builds the tables side by side with the logic (Yosys, then the stock OpenROAD flow, about 2 minutes on one core), then the sizes and the column's layout, runs the Python tests beside the drawn column's sign-off and then signs off the macro with `signoff run -j 6`. At most six simulations run at once, because every whole-macro run holds about 3.4 GB. The clean-clone `.ci/run` of 2026-12-26 on commit eac17ef (8 cores, `../shared` beside the clone, empty HOME) took 42.5 minutes, within the 45 minutes that this stage aims at but over the 30 minutes that CI aims at. The build, the tests and the column's sign-off took 3.6 minutes, the macro's benches 37.6 minutes and its three planted faults 73 s. A second clean-clone run, on 053b34c, which changes only the docs, took 41.6 minutes with every figure the same. The same design without the solver options below took 44.5 minutes on eef5035, 45.8 minutes in its landing and 47.3 minutes in a rerun, so this machine's speed moves the total by a few minutes. The macro's benches, with each run's time taken from its own run folder while six ran at once:
 
 | Bench | Runs | Minutes in all | One run |
 |---|---:|---:|---|
