@@ -53,7 +53,7 @@ def read_bench():
     nodes += [f"v(xdut.rbl_{c})" for c in range(BITS)]
     body = [stimulus.sources(), "", "* pattern and latches, each latch opposite to its first read",
             pattern_ics(read_pattern), latch_ics(0xFFFF), "",
-            "* devices whose terminals have not moved skip their evaluation, for about a sixth less CPU",
+            "* devices whose terminals have not moved skip their evaluation, a tenth less CPU or more",
             ".options bypass=1", f".tran 10p {seconds(stop)} 0 100p uic"]
     control = [saves(nodes), "run", "let half = v(vdd)[0] / 2", "let access = 0", "let margin = 1"]
     for label, rise, value in (("zero", rise_zero, 0x0000), ("one", rise_one, 0xFFFF)):
@@ -112,8 +112,8 @@ def hold_bench():
         "XRIGHT OUT_RIGHT SWEEP VDD 0 VDD VVSS_TEST 0 bitcell_half",
         "",
         "* the sweep is slow against the half cells, so the transient traces their DC curves",
-        "* Gear integration, because under the trapezoidal rule the static macro takes about twice",
-        "* the Newton iterations a step",
+        "* Gear integration, because at tt the static macro takes nearly twice the Newton iterations",
+        "* a step under the trapezoidal rule",
         ".options method=gear",
         f".tran 2n {seconds(stop)} 0 2n",
     ]
