@@ -38,7 +38,7 @@ Wake starts without a clock. FOOTER_ON is the OR of AWAKE and SLEEP low, so the 
 | Wake to read, release exactly t_WS before the edge | 6.09 to 8.30 ns | over the five corners |
 | Wake to read, worst permitted release | 16.24 to 18.48 ns | over the five corners, at most 20 ns |
 
-A release just too late for an edge waits one clock period more, so the worst permitted wake-to-read is one period plus t_WS plus the read access. The release sweep (runs/2026-12-26-release-sweep.md) moved SLEEP's fall over one period in 0.5 ns steps at ss, fs and sf and found every fall at least t_WS before an edge served at that edge, every later fall served at the next edge or the first, and no wrong bit.
+The access and wake figures are from the clean-clone CI run on eac17ef (schematic blocks, extracted column). A release just too late for an edge waits one clock period more, so the worst permitted wake-to-read is one period plus t_WS plus the read access. The release sweep (runs/2026-12-26-release-sweep.md) moved SLEEP's fall over one period in 0.5 ns steps at ss, fs and sf and found every fall at least t_WS before an edge served at that edge, every later fall served at the next edge or the first, and no wrong bit.
 
 ## Figures
 
