@@ -13,8 +13,8 @@ if __package__ in (None, ""):
 
 from layout import tech
 from layout.column import column
-from layout.common import (BAND_GAP, NM, PIN_LENGTH, RAIL, SECTION_GAP, TAP, TRACK_PAD, VIA, Band, Rail, Strip,
-                           box, chain, nm, pin, series, square)
+from layout.common import (BAND_GAP, M1_VIA_WIDE, NM, PIN_LENGTH, RAIL, SECTION_GAP, TAP, TRACK_PAD, VIA, Band,
+                           Rail, Strip, box, chain, nm, pin, series, square)
 
 # Each piece is a strip turned by 90 degrees, so its stack runs right to left and its met1
 # bands and rails become vertical lines. Pieces that share the tail of their stack line up
@@ -29,9 +29,10 @@ STACK_PAD = 370
 VIA2 = 200
 MET3_WIDTH = 400
 
-# met1 wordline pins at the array's edge
+# met1 wordline pins at the array's edge, each from a via pad kept 140 nm clear of the outer jog level
 PIN_WIDTH = 230
-VIA_PAD = (TRACK_PAD, VIA + 2 * 85)
+VIA_PAD = (TRACK_PAD, VIA + 2 * M1_VIA_WIDE)
+PAD_INSET = 80
 
 # dummy wordline pins, in free stretches of the column's left edge beside its write driver
 DUMMY_PINS = {"DWWL": 85.8, "DRWL": 87.0}
@@ -148,7 +149,7 @@ def dummy_loads(name, first):
     return strip
 
 
-def line_slice(name, nand, line, inverter=None):
+def line_slice(name, nand, line, inverted, inverter=None):
     """One predecoded line: its NAND2 and line driver, and an address inverter in front of some."""
     items = []
     if inverter is not None:
@@ -158,7 +159,7 @@ def line_slice(name, nand, line, inverter=None):
         row([line["XN"]], LINE_FINGER),
         row([line["XP"]], LINE_FINGER),
         Rail("VDD"),
-        Band(line["XN"].nodes[1], pin=False),
+        Band(inverted, pin=False),
         Rail("VSS"),
         row([nand["XNA"], nand["XNB"]]),
         row([nand["XPA"], nand["XPB"]]),
@@ -175,12 +176,13 @@ def predecode():
     slices = []
     for half, base in (("A", 0), ("B", 2)):
         for j, (a, b) in enumerate(pairs[half]):
-            nand = instance("decoder_nand2", f"XP{half}{j}", A=a, B=b, Y=f"P{half}{j}B")
-            line = instance("decoder_line", f"XL{half}{j}", A=f"P{half}{j}B", Y=f"P{half}{j}")
+            inverted = f"P{half}{j}B"
+            nand = instance("decoder_nand2", f"XP{half}{j}", A=a, B=b, Y=inverted)
+            line = instance("decoder_line", f"XL{half}{j}", A=inverted, Y=f"P{half}{j}")
             inverter = None
             if j < 2:
                 inverter = instance("decoder_inv", f"XI{base + j}", A=f"ADDR_{base + j}", Y=f"A{base + j}B")
-            slices.append(line_slice(f"decoder_line_{half.lower()}{j}", nand, line, inverter))
+            slices.append(line_slice(f"decoder_line_{half.lower()}{j}", nand, line, inverted, inverter))
     return slices
 
 
@@ -226,7 +228,7 @@ class Leaf:
         """met1 from a via on the strip's met2 pin to the right edge, PIN_WIDTH tall from y_low."""
         _, (x0, _, x1, _) = strip.pins[net]
         y = y0 + round((x0 + x1) / 2 * NM)
-        x = right - VIA_PAD[1] // 2 - 80
+        x = right - VIA_PAD[1] // 2 - PAD_INSET
         square(self.cell, tech.VIA1, x, y, VIA)
         for layer in (tech.MET1, tech.MET2):
             box(self.cell, layer, x - VIA_PAD[1] // 2, y - VIA_PAD[0] // 2, x + VIA_PAD[1] // 2, y + VIA_PAD[0] // 2)
@@ -277,17 +279,16 @@ def row_decoder():
         y += strip.width
     leaf.bridge(leaf.placed[-1], leaf.placed[0], needed=BUSES + ["WREN", "VDD", "VSS"])
 
-    # RDEN from under the first row down to the bottom edge on met3
-    for net in ("RDEN",):
-        x0, x1 = leaf.band_x(rows[0], length, net)
-        x = (x0 + x1) // 2
-        y = array_y - GAP // 2
-        box(leaf.cell, tech.MET1, x0, y - STACK_PAD // 2, x1, array_y)
-        leaf.stack(x, y)
-        box(leaf.cell, tech.MET3, x - MET3_WIDTH // 2, bottom, x + MET3_WIDTH // 2, y + STACK_PAD // 2)
-        pin(leaf.cell, leaf.pins, net, tech.MET3, x - MET3_WIDTH // 2, bottom, x + MET3_WIDTH // 2, bottom + PIN_LENGTH)
+    # RDEN from under the first row down to the bottom edge on met3, over the predecode
+    x0, x1 = leaf.band_x(rows[0], length, "RDEN")
+    x = (x0 + x1) // 2
+    y = array_y - GAP // 2
+    box(leaf.cell, tech.MET1, x0, y - STACK_PAD // 2, x1, array_y)
+    leaf.stack(x, y)
+    box(leaf.cell, tech.MET3, x - MET3_WIDTH // 2, bottom, x + MET3_WIDTH // 2, y + STACK_PAD // 2)
+    pin(leaf.cell, leaf.pins, "RDEN", tech.MET3, x - MET3_WIDTH // 2, bottom, x + MET3_WIDTH // 2, bottom + PIN_LENGTH)
 
-    # address, VDD and VSS pins where their lines meet the bottom edge
+    # address, WREN, VDD and VSS pins where their lines meet the bottom edge
     first = lines[0]
     for net in ADDRESS[:4] + ["WREN", "VDD", "VSS"]:
         x0, x1 = next(span for span, found in leaf.lines(first, first.height).items() if found == net)
