@@ -1,0 +1,153 @@
+"""CLK to CLKD through the clock root and the drawn timer, against the figures of flow/constraint.sdc."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONSTRAINT = ROOT / "flow" / "constraint.sdc"
+FLOW_CORNERS = {"ss": "slow", "ff": "fast"}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FATAL = re.compile(r"^\s*error\b|\berror:|simulation\(s\) aborted|timestep too small|could not find a valid modelname|"
+                   r"unknown subckt|no such vector|undefined parameter|unable to open|^\s*\w+\s*=\s*failed|"
+                   r"\bmeas\w*\b.*\bfailed", re.IGNORECASE | re.MULTILINE)
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# registers and latches on the clock root, as in flow/delays.py
+ROOT_FLOPS = 20
+ROOT_LOW_LATCHES = 3
+
+# Wire loads, fF. The logic's own share is flow/delays.py's: 20 fF of clock net inside the block
+# and 5 fF from its CLKD pin to the two clock gates. The assembly adds a met2 wire each way between
+# the logic and the timer. The logic (about 60 um square) sits left of the decoder and the timer,
+# whose CLK and CLKD pins are on its top edge 2.3 and 3.4 um from its left side, so each wire
+# crosses 2 um of spacing and climbs at most the timer's 27 um: 32 um taken for both. The kit's
+# met2 (Magic's sky130A.tech) gives 17.5 aF/um2 of area and 37.76 aF/um of fringe on each edge,
+# and a neighbour 0.3 um away on each side adds 50 aF/um per side, so a 0.14 um wire takes
+# 0.18 fF/um, or 5.8 fF for 32 um.
+LOGIC_CLOCK_NET = 20.0
+LOGIC_CLKD_NET = 5.0
+ASSEMBLY_LENGTH = 32.0
+MET2_PER_UM = (0.14 * 17.5 + 2 * 37.76 + 2 * 50) / 1000
+CLKT_LOAD = LOGIC_CLOCK_NET + ASSEMBLY_LENGTH * MET2_PER_UM
+CLKD_LOAD = LOGIC_CLKD_NET + ASSEMBLY_LENGTH * MET2_PER_UM
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def constraint(corner):
+    """timer_rise and timer_fall (ns) that the constraint gives the flow at this corner."""
+    if corner not in FLOW_CORNERS:
+        raise BenchError(f"the constraint has no figures for corner {corner}, only for {', '.join(FLOW_CORNERS)}")
+    text = CONSTRAINT.read_text()
+    found = {}
+    for name in ("timer_rise", "timer_fall"):
+        line = re.search(rf"^set {name} \[dict create ([^\]]*)\]", text, re.M)
+        if not line:
+            raise BenchError(f"{CONSTRAINT.relative_to(ROOT)} sets no {name}")
+        entries = dict(re.findall(rf"(\w+) ({NUMBER})", line[1]))
+        if FLOW_CORNERS[corner] not in entries:
+            raise BenchError(f"{name} has no {FLOW_CORNERS[corner]} figure")
+        found[name] = float(entries[FLOW_CORNERS[corner]])
+    return found
+
+
+def deck(header, netlist, vdd):
+    half = vdd / 2
+    lines = ["* CLK to CLKD through the clock root and the drawn timer",
+             f".include {header}", f".include {netlist}", "",
+             "VDD VDD 0 {vdd}", "",
+             "* CLK through the bench's buffer into the logic's clock root and its loads",
+             f"VSRC SRC 0 PWL(0 0 5n 0 5.1n {vdd:g} 10n {vdd:g} 10.1n 0 15n 0 15.1n {vdd:g} 20n {vdd:g} 20.1n 0)",
+             "XDRV SRC 0 0 VDD VDD CLK sky130_fd_sc_hd__buf_8",
+             "XROOT CLK 0 0 VDD VDD CLKT sky130_fd_sc_hd__clkbuf_16"]
+    lines += [f"XFLOP{index} CLKT 0 VDD 0 0 VDD VDD Q{index} sky130_fd_sc_hd__dfrtp_1" for index in range(ROOT_FLOPS)]
+    lines += [f"XLATCH{index} 0 CLKT VDD 0 0 VDD VDD L{index} sky130_fd_sc_hd__dlrtn_1"
+              for index in range(ROOT_LOW_LATCHES)]
+    lines += ["XAWAKE 0 CLKT VDD 0 0 VDD VDD AWAKE sky130_fd_sc_hd__dlrtp_1",
+              f"CWIRE CLKT 0 {CLKT_LOAD:.2f}f", "",
+              "* SLEEP through a kit buffer, high until 30 ns and again from 40 ns",
+              f"VSLEEP SLEEP_SRC 0 PWL(0 {vdd:g} 30n {vdd:g} 30.1n 0 40n 0 40.1n {vdd:g})",
+              "XSLEEP SLEEP_SRC 0 0 VDD VDD SLEEP sky130_fd_sc_hd__buf_2",
+              "* SLEEP's and WAKE_DONE's gates in the logic",
+              "XHOLD SLEEP 0 0 VDD VDD SLEEP_LATE sky130_fd_sc_hd__clkdlybuf4s50_1",
+              "XFOOTER AWAKE SLEEP 0 0 VDD VDD FOOTER_GATE sky130_fd_sc_hd__nand2b_2",
+              "XWAKE SLEEP_LATE WAKE_DONE 0 0 VDD VDD WAKE_NEXT sky130_fd_sc_hd__nor2b_2", "",
+              "XT CLKT SLEEP 0 0 CLKD SE WAKE_DONE RWL_ACTIVE WWL_ACTIVE VDD 0 timer",
+              "* two clock gates and the CLKD wire",
+              "XG1 CLKD 0 0 0 VDD VDD G1 sky130_fd_sc_hd__dlclkp_1",
+              "XG2 CLKD 0 0 0 VDD VDD G2 sky130_fd_sc_hd__dlclkp_1",
+              f"CCLKD CLKD 0 {CLKD_LOAD:.2f}f", "",
+              ".control", "set num_threads=1",
+              "* the second clock edges, both past 15 ns, settle before 24 ns",
+              "tran 2p 24n 0 5p",
+              f"meas tran timer_rise trig v(clk) val={half:g} rise=2 targ v(clkd) val={half:g} rise=2",
+              f"meas tran timer_fall trig v(clk) val={half:g} fall=2 targ v(clkd) val={half:g} fall=2",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, text):
+    (folder / "timer_clkd.sp").write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if "SPICE_USERINIT_DIR" not in environment:
+        (folder / ".spiceinit").write_text(SPICEINIT)
+    done = subprocess.run(["ngspice", "-b", "timer_clkd.sp"], cwd=folder, env=environment, capture_output=True,
+                          text=True)
+    log = done.stdout + done.stderr
+    (folder / "timer_clkd.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}, see {folder / 'timer_clkd.log'}")
+    fatal = FATAL.search(log)
+    if fatal:
+        raise BenchError(f"ngspice reported '{log[fatal.start():log.find(chr(10), fatal.end())].strip()}'")
+    delays = {}
+    for name in ("timer_rise", "timer_fall"):
+        values = re.findall(rf"^{name}\s*=\s*({NUMBER})", log, re.M)
+        if len(values) != 1:
+            raise BenchError(f"'{name} = ' printed {len(values)} times, see {folder / 'timer_clkd.log'}")
+        value = float(values[0])
+        if not 0 < value < 5e-9:
+            raise BenchError(f"{name} is {values[0]} s, not a delay")
+        delays[name] = value * 1e9
+    return delays
+
+
+def main():
+    missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+               if not os.environ.get(name)]
+    if missing:
+        print(f"timer bench: {', '.join(missing)} not set", file=sys.stderr)
+        return 1
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ".").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        target = constraint(os.environ["SIGNOFF_CORNER"])
+        text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+        delays = simulate(folder, text)
+    except (BenchError, OSError) as error:
+        print(f"timer bench: {error}", file=sys.stderr)
+        return 1
+
+    errors = {name: abs(delays[name] - target[name]) / target[name] * 100 for name in target}
+    print(f"rise_ns = {delays['timer_rise']:.4f}")
+    print(f"fall_ns = {delays['timer_fall']:.4f}")
+    print(f"constraint_rise_ns = {target['timer_rise']:.3f}")
+    print(f"constraint_fall_ns = {target['timer_fall']:.3f}")
+    print(f"rise_error_pct = {errors['timer_rise']:.3f}")
+    print(f"fall_error_pct = {errors['timer_fall']:.3f}")
+    print(f"clkt_load_ff = {CLKT_LOAD:.2f}")
+    print(f"clkd_load_ff = {CLKD_LOAD:.2f}")
+    print(f"clkd_error_pct = {max(errors.values()):.3f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
