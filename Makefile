@@ -3,7 +3,7 @@
 JOBS ?= $(shell nproc)
 SIZED_BLOCKS := bitcell8t write_driver sense_amp row_decoder timer sleep_footer
 
-.PHONY: all sizes netlists benches test proof signoff sleep-by-block crossings release-sweep footer-fault datasheet-plots flow-delays check clean
+.PHONY: all sizes netlists benches test proof signoff sleep-by-block crossings release-sweep footer-fault wake-trace datasheet-plots flow-delays check clean
 
 all: tables logic sizes netlists benches layout
 
@@ -49,18 +49,25 @@ footer-fault: all
 flow-delays: all
 	python3 flow/delays.py --jobs 2
 
-# the datasheet's curves, from the run folders of the last macro sign-off (make check or signoff)
-datasheet-plots:
+# the datasheet's curves, from the run folders of the last macro sign-off (make check or signoff),
+# and the wake trace from the wake bench at ss, which integrates by Gear
+wake-trace: all
+	signoff sim benches/sweeps.toml wake --corner ss --samples 0 -j 1 --out build/wake-trace
+
+datasheet-plots: wake-trace
 	python3 -m benches.datasheet_plots
+
+LEAF_CONFIGS := row_decoder timer sleep_footer vref_decap
 
 signoff: all
 	signoff run -j 6 signoff/column.toml
+	for leaf in $(LEAF_CONFIGS); do signoff run -j 6 signoff/$$leaf.toml || exit 1; done
 	signoff run -j 6 signoff/smidge8t.toml
 
 # what CI runs: a clean build, committed netlists and benches reproduced, tests, sign-off of
-# the drawn column and then of the macro. At most six simulations go at once because a
-# whole-macro run takes about 3 GB. The tables and the logic's flow build side by side, and the
-# tests run beside the column's sign-off, which both take little memory.
+# the drawn column and leaves and then of the macro. At most six simulations go at once because
+# a whole-macro run takes about 3 GB. The tables and the logic's flow build side by side, and the
+# tests and the leaves' sign-offs, one simulation at a time, run beside the column's sign-off.
 check:
 	rm -rf build
 	$(MAKE) -j2 tables logic
@@ -68,11 +75,14 @@ check:
 	git diff --exit-code -- blocks benches
 	test -z "$$(git status --porcelain -- blocks benches)"
 	python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
-	signoff run -j 6 signoff/column.toml | tee build/signoff-column.log; \
+	(for leaf in $(LEAF_CONFIGS); do signoff run -j 1 signoff/$$leaf.toml > build/signoff-$$leaf.log 2>&1; done) & leaves=$$!; \
+	signoff run -j 5 signoff/column.toml | tee build/signoff-column.log; \
+	wait $$leaves; for leaf in $(LEAF_CONFIGS); do cat build/signoff-$$leaf.log; done; \
 	wait $$tests; status=$$?; cat build/pytest.log; exit $$status
 	signoff run -j 6 signoff/smidge8t.toml | tee build/signoff.log
 	cat signoff/pending
 	tail -n 1 build/signoff-column.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	for leaf in $(LEAF_CONFIGS); do tail -n 1 build/signoff-$$leaf.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; done
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 clean:

@@ -76,9 +76,9 @@ def plot_read(spec, out, plt):
     fig.savefig(out / "read_ss.png", dpi=110)
 
 
-def plot_wake(spec, out, plt, corner):
+def plot_wake(run, out, plt, corner):
     names = ["SLEEP", "CLK", "FOOTER_ON", "VVSS", "WAKE_DONE", "READY", "Q0"]
-    time, traces = read_traces(spec / f"proof/{corner}/wake_trace.txt", names)
+    time, traces = read_traces(run / "wake_trace.txt", names)
     keep = (time > 15e-9) & (time < 40e-9)
     fig, axis = plt.subplots(figsize=(6, 3.2))
     for name, trace in traces.items():
@@ -106,9 +106,9 @@ def plot_butterfly(spec, out, plt):
     fig.savefig(out / "butterfly.png", dpi=110)
 
 
-def plot_sleep(spec, out, plt, record):
+def plot_sleep(spec, out, plt, record, section):
     currents = [figure(spec / f"sleep/{corner}/run.log", "current_ua") * 1e3 for corner in CORNERS]
-    blocks = block_table(record, "After")
+    blocks = block_table(record, section)
     fig, (left, right) = plt.subplots(1, 2, figsize=(7, 3.2))
     left.bar(CORNERS, currents)
     left.set(ylabel="nA", title="Sleep current by corner")
@@ -130,8 +130,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", type=Path, default=Path("build/signoff/smidge8t/spec"),
                         help="the spec folder of a macro sign-off")
-    parser.add_argument("--record", type=Path, default=Path("runs/2026-12-25-sleep-by-block.md"),
+    parser.add_argument("--record", type=Path, default=Path("runs/2026-12-26-sleep-by-block.md"),
                         help="a sleep-by-block record")
+    parser.add_argument("--section", default="Drawn leaves", help="the record's section to plot")
+    parser.add_argument("--wake-run", type=Path, default=Path("build/wake-trace/spec/wake/ss"),
+                        help="the run folder of the wake bench, which integrates by Gear")
     parser.add_argument("--wake-corner", default="ss")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args()
@@ -141,9 +144,9 @@ def main():
     import matplotlib.pyplot as plt
 
     plot_read(args.spec, args.out, plt)
-    plot_wake(args.spec, args.out, plt, args.wake_corner)
+    plot_wake(args.wake_run, args.out, plt, args.wake_corner)
     plot_butterfly(args.spec, args.out, plt)
-    plot_sleep(args.spec, args.out, plt, args.record)
+    plot_sleep(args.spec, args.out, plt, args.record, args.section)
 
 
 if __name__ == "__main__":

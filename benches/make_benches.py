@@ -10,6 +10,10 @@ FOOTER_OFF = 0.05
 VVSS_SHIFT = 0.005
 HOLD_RAMP = 200e-9
 
+# ngspice's default gmin (1e-12 S) across every junction and device is the whole off current at
+# the cold corner, so the sleep and idle currents and the clamp's level are taken with it lowered.
+SMALL_CURRENT_GMIN = 1e-15
+
 
 def deck(title, body, control):
     lines = [title, HEADER, ".include blocks/smidge8t.spice", "", loads(), "", macro_instance(), ""]
@@ -111,6 +115,8 @@ def hold_bench():
         "XLEFT OUT_LEFT SWEEP VDD 0 VDD VVSS_TEST 0 bitcell_half",
         "XRIGHT OUT_RIGHT SWEEP VDD 0 VDD VVSS_TEST 0 bitcell_half",
         "",
+        "* VVSS is the clamp's DC level, which the default gmin drags at the cold corner",
+        f".option gmin={SMALL_CURRENT_GMIN:g}",
         "* the sweep is slow against the half cells, so the transient traces their DC curves",
         "* Gear integration, because at tt the static macro takes nearly twice the Newton iterations",
         "* a step under the trapezoidal rule",
@@ -158,35 +164,28 @@ def hold_bench():
     return deck("smidge8t hold: sleeping macro at DC and the butterfly at its VVSS", body, control)
 
 
-# sleep: the sleeping macro from its DC solution, then awake and idle
+# sleep: the sleeping macro from its DC solution, then the awake idle macro from its own
 
-SLEEP_WINDOW = (40e-9, 120e-9)
-IDLE_AFTER = (15e-9, 35e-9)
+SLEEP_WINDOW = (10e-9, 40e-9)
+IDLE_WINDOW = (5e-9, 15e-9)
 
 
 def sleep_bench():
-    """Retention current of the settled sleeping macro, then the awake idle current.
+    """Retention current of the settled sleeping macro, then the settled awake idle current.
 
-    VVSS takes milliseconds to reach the clamp's level when cold, so the bench starts
-    from the DC solution of the sleeping macro, as the hold bench does, and the clock
-    stays stopped while the current is averaged.
+    VVSS takes milliseconds to reach the clamp's level when cold, and after any edge some
+    nodes settle for microseconds at the cold corner, so both currents are taken from DC
+    solutions with the clock stopped low and RST_N low. Reset clears every register and
+    latch of the logic, and the clock gates are transparent with the clock low, so both
+    operating points are unique once the pattern and sense latches are pinned.
     """
     stimulus = Stimulus(start={"SLEEP": 1, "RST_N": 0})
-
-    # two edges with SLEEP high settle every register before the clock stops
-    stimulus.cycle()
-    stimulus.cycle()
-    stimulus.idle(SLEEP_WINDOW[1] - stimulus.time)
-    stimulus.set("RST_N", 1, stimulus.time)
-    stimulus.set("SLEEP", 0, stimulus.time)
-    stimulus.idle(5e-9)
-    rise = stimulus.cycle()
-    stimulus.idle(IDLE_AFTER[1])
+    stimulus.idle(SLEEP_WINDOW[1])
     stop = stimulus.time
-    idle = (rise + IDLE_AFTER[0], rise + IDLE_AFTER[1])
 
-    body = [stimulus.sources(), "", "* checkerboard held by the sleeping macro, latches set",
-            op_holds(checkerboard, latch=0x0000), "", f".tran 100p {seconds(stop)} 0 1n"]
+    body = [stimulus.sources(), "", "* checkerboard held by the macro, latches set",
+            op_holds(checkerboard, latch=0x0000), "", f".option gmin={SMALL_CURRENT_GMIN:g}",
+            f".tran 100p {seconds(stop)} 0 1n"]
     cells = [f"v({cell_node(word, column, side)})" for word in range(WORDS) for column in range(BITS)
              for side in ("q", "qb")]
     control = [
@@ -194,23 +193,21 @@ def sleep_bench():
         saves(cells),
         "run",
         f"meas tran sleep_a avg i(vmeas) from={seconds(SLEEP_WINDOW[0])} to={seconds(SLEEP_WINDOW[1])}",
-        f"meas tran idle_a avg i(vmeas) from={seconds(idle[0])} to={seconds(idle[1])}",
         f"meas tran footer max v(xdut.footer_on) from=0 to={seconds(SLEEP_WINDOW[1])}",
         f"meas tran ready_level max v(ready) from=0 to={seconds(SLEEP_WINDOW[1])}",
         f"meas tran vvss find v(xdut.vvss) at={seconds(SLEEP_WINDOW[1])}",
-        f"meas tran footer_awake find v(xdut.footer_on) at={seconds(idle[0])}",
         "let vvss_mv = vvss * 1000",
         'echo "vvss_mv = $&vvss_mv"',
+        "let current_ua = sleep_a * 1e6",
+        'echo "current_ua = $&current_ua"',
+        "* the idle run starts a plot of its own, so the sleep current goes on in a variable",
+        'set sleep_current = "$&sleep_a"',
         f"if footer gt {FOOTER_OFF}",
         '  echo "sleep: FOOTER_ON reached $&footer V, the macro is not asleep"',
         "  quit 1",
         "end",
         f"if ready_level gt {FOOTER_OFF}",
         '  echo "sleep: READY reached $&ready_level V in sleep"',
-        "  quit 1",
-        "end",
-        "if footer_awake lt v(vdd)[0] / 2",
-        '  echo "sleep: the macro did not wake for the idle current"',
         "  quit 1",
         "end",
     ]
@@ -221,11 +218,31 @@ def sleep_bench():
         '  echo "sleep: the sleeping macro lost its pattern at DC"',
         "  quit 1",
         "end",
+        "",
+        "* awake and idle: SLEEP low, in reset, clock stopped low",
+        "alter @vsleep[pwl] = [ 0 0 ]",
+        f"tran 100p {seconds(IDLE_WINDOW[1])} 0 1n",
+        f"meas tran idle_a avg i(vmeas) from={seconds(IDLE_WINDOW[0])} to={seconds(IDLE_WINDOW[1])}",
+        f"meas tran footer_awake min v(xdut.footer_on) from={seconds(IDLE_WINDOW[0])} to={seconds(IDLE_WINDOW[1])}",
+        f"meas tran vvss_awake max v(xdut.vvss) from={seconds(IDLE_WINDOW[0])} to={seconds(IDLE_WINDOW[1])}",
+        "if footer_awake lt v(vdd)[0] / 2",
+        '  echo "sleep: the footer is off in the idle run"',
+        "  quit 1",
+        "end",
+        "let last = length(v(vdd)) - 1",
+    ]
+    control += pattern_check(checkerboard, "$&last")
+    control += [
+        'echo "unheld_awake = $&unheld"',
+        "if unheld gt 0",
+        '  echo "sleep: the awake macro lost its pattern"',
+        "  quit 1",
+        "end",
+        "let vvss_awake_mv = vvss_awake * 1000",
+        'echo "vvss_awake_mv = $&vvss_awake_mv"',
         "let idle_ua = idle_a * 1e6",
-        "let current_ua = sleep_a * 1e6",
-        "let ratio_pct = sleep_a / idle_a * 100",
+        "let ratio_pct = $sleep_current / idle_a * 100",
         'echo "idle_ua = $&idle_ua"',
-        'echo "current_ua = $&current_ua"',
         'echo "ratio_pct = $&ratio_pct"',
     ]
     return deck("smidge8t sleep: retention current against awake idle", body, control)

@@ -315,17 +315,21 @@ def wake_deck():
         'echo "wake_read_ns = $&wake_read_ns"',
     ]
 
-    saves = ["v(vdd)", "v(ready)", "v(sleep_src)", "v(clk)"] + [f"v(q_{column})" for column in range(BITS)]
+    trace = ["v(sleep)", "v(clk)", "v(xdut.footer_on)", "v(xdut.vvss)", "v(xdut.wake_done)", "v(ready)", "v(q_0)"]
+    saves = ["v(vdd)", "v(sleep_src)"] + trace + [f"v(q_{column})" for column in range(1, BITS)]
     lines = head("smidge8t wake: SLEEP released lead before the first edge, then two reads", "\n".join(sources)) + [
         "* the pattern held by the sleeping macro at DC, latches unlike either word read",
         op_holds(wake_pattern, latch=latch),
         "",
+        "* Gear integration, because the trapezoidal rule rings after READY's edge at this step",
+        ".options method=gear",
         f".tran 20p {seconds(stop)} 0 200p",
         "",
         ".control",
         "set num_threads=1",
         "save " + " ".join(saves),
         "run",
+        "wrdata wake_trace.txt " + " ".join(trace),
         *checks,
         ".endc",
         ".end",

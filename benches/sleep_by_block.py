@@ -5,11 +5,12 @@ import datetime
 import re
 import resource
 import shutil
+import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from benches.make_benches import IDLE_AFTER, SLEEP_WINDOW, sleep_bench
+from benches.make_benches import IDLE_WINDOW, SLEEP_WINDOW, SMALL_CURRENT_GMIN, sleep_bench
 from benches.stimulus import seconds
 from gmid import kit, spice
 
@@ -32,8 +33,6 @@ COLUMN_SUPPLIES = {"XCELL": "VDD_ARRAY", "XSENSE": "VDD_SENSE", "XWRITE": "VDD_W
 TOP_SUPPLIES = {"XCTRL": "VDD_LOGIC", "XTIMER": "VDD_TIMER", "XFOOTER": "VDD_FOOTER", "XDEC": "VDD_DECODER",
                 "XCOL": " ".join(COLUMN_SUPPLIES.values())}
 FLAT_COLUMN_NET = re.compile(r"(xdut\.xcol\d+\.x(?:cell\d+|sense|write))_", re.IGNORECASE)
-# sum of the blocks against the bench's own supply current
-SUM_TOLERANCE = 0.01
 TIMEOUT = 3600.0
 
 
@@ -134,29 +133,31 @@ def deck(corner, netlist):
     # The bench names nets inside the drawn column as its flat extraction does (xcell0_q).
     # The split copy keeps the column's schematic, so they go back to its hierarchy (xcell0.q).
     text = FLAT_COLUMN_NET.sub(r"\1.", text)
-    sources = [f"{source_name(net)} VDDM {net} 0" for net in SUPPLIES]
-    text = replace_once(text, "VMEAS VDD VDDM 0\n", "VMEAS VDD VDDM 0\n" + "\n".join(sources) + "\n")
+    # Each block has a source of its own from ground. Hung from the bench's VDD through 0 V sources,
+    # the blocks' nets made ngspice's dynamic gmin stepping fail, and the operating point then took
+    # thousands of iterations of true gmin stepping. The current into a block is positive.
+    sources = [f"{source_name(net)} 0 {net} {{-vdd}}" for net in SUPPLIES]
+    text = replace_once(text, "VMEAS VDD VDDM 0\n", "\n".join(sources) + "\n")
     text = replace_once(text, " READY VREF VDDM 0 smidge8t", f" READY VREF {' '.join(SUPPLIES)} 0 smidge8t")
     currents = " ".join(f"i({source_name(net)})" for net in SUPPLIES)
-    text = replace_once(text, "i(vmeas)\n", f"i(vmeas) {currents}\n")
+    text = replace_once(text, "i(vmeas)\n", f"{currents}\n")
 
-    rise_window = re.search(r"meas tran idle_a avg i\(vmeas\) from=(\S+) to=(\S+)", text)
-    if rise_window is None:
-        raise SplitError("the sleep bench has no idle window")
-    measures = []
-    for index, net in enumerate(SUPPLIES):
-        measures += [
-            f"meas tran sleep_{index} avg i({source_name(net)}) from={seconds(SLEEP_WINDOW[0])} "
-            f"to={seconds(SLEEP_WINDOW[1])}",
-            f"meas tran idle_{index} avg i({source_name(net)}) from={rise_window.group(1)} to={rise_window.group(2)}",
-            f"let sleep_na_{index} = sleep_{index} * 1e9",
-            f"let idle_na_{index} = idle_{index} * 1e9",
-            f'echo "sleep_na_{index} = $&sleep_na_{index}"',
-            f'echo "idle_na_{index} = $&idle_na_{index}"',
-        ]
-    measures += ["let sleep_total_na = sleep_a * 1e9", "let idle_total_na = idle_a * 1e9",
-                 'echo "sleep_total_na = $&sleep_total_na"', 'echo "idle_total_na = $&idle_total_na"']
-    text = replace_once(text, ".endc\n", "\n".join(measures) + "\n.endc\n")
+    # each run of the bench starts a plot of its own, so every block is measured right after its run
+    for name, window in (("sleep", SLEEP_WINDOW), ("idle", IDLE_WINDOW)):
+        anchor = re.search(rf"^meas tran {name}_a avg i\(vmeas\) from=\S+ to=\S+\n", text, re.MULTILINE)
+        if anchor is None:
+            raise SplitError(f"the sleep bench has no {name} window")
+        measures = []
+        for index, net in enumerate(SUPPLIES):
+            measures += [
+                f"meas tran {name}_{index} avg i({source_name(net)}) from={seconds(window[0])} to={seconds(window[1])}",
+                f"let {name}_na_{index} = {name}_{index} * 1e9",
+                f'echo "{name}_na_{index} = $&{name}_na_{index}"',
+            ]
+        total = " + ".join(f"{name}_{index}" for index in range(len(SUPPLIES)))
+        measures += [f"let {name}_a = {total}", f"let {name}_total_na = {name}_a * 1e9",
+                     f'echo "{name}_total_na = $&{name}_total_na"']
+        text = text[:anchor.start()] + "\n".join(measures) + "\n" + text[anchor.end():]
 
     vdd = kit.corner(corner).vdd
     header = [f"* sleep current by block at {corner}",
@@ -189,11 +190,6 @@ def run(corner, netlist, keep=False):
         result[net] = (figure(output, f"sleep_na_{index}"), figure(output, f"idle_na_{index}"))
     result["total"] = (figure(output, "sleep_total_na"), figure(output, "idle_total_na"))
     result["vvss_mv"] = figure(output, "vvss_mv")
-    for column, name in enumerate(("sleep", "idle")):
-        parts = sum(result[net][column] for net in SUPPLIES)
-        total = result["total"][column]
-        if abs(parts - total) > SUM_TOLERANCE * abs(total):
-            raise SplitError(f"{corner}: the blocks' {name} currents add to {parts:.4g} nA, the macro's is {total:.4g} nA")
     if not keep:
         shutil.rmtree(folder)
     return result
@@ -228,12 +224,13 @@ def record(path, title, text):
     else:
         document = (f"# Sleep current by block, {path.name[:10]}\n\n"
                     "Written by benches/sleep_by_block.py, which `make sleep-by-block` runs. Each block of the macro is on "
-                    "its own supply net in a copy of the macro top under build/, and the sleep bench's stimulus "
+                    "a supply source of its own in a copy of the macro top under build/, and the sleep bench's stimulus "
                     "runs on it: the settled sleeping macro from its DC solution, averaged from "
-                    f"{SLEEP_WINDOW[0] * 1e9:g} to {SLEEP_WINDOW[1] * 1e9:g} ns, then awake and idle with the "
-                    f"clock stopped, averaged from {IDLE_AFTER[0] * 1e9:g} to {IDLE_AFTER[1] * 1e9:g} ns after the "
-                    "wake edge. Models are the kit's transistor sections at each corner, and passives stay "
-                    "nominal. The column stays its schematic in the copy, because a drawn column's extraction "
+                    f"{SLEEP_WINDOW[0] * 1e9:g} to {SLEEP_WINDOW[1] * 1e9:g} ns, then the awake macro from its own "
+                    "DC solution, held in reset with the clock stopped, averaged from "
+                    f"{IDLE_WINDOW[0] * 1e9:g} to {IDLE_WINDOW[1] * 1e9:g} ns, both with gmin at "
+                    f"{SMALL_CURRENT_GMIN:g} S. Models are the kit's transistor sections at each corner, and passives stay "
+                    "nominal. Every block is its schematic in the copy, because a drawn column's extraction "
                     "has one VDD net for its cells, sense amplifier and write driver. The footer block is its "
                     "tapered driver, the only part of it on VDD. No mismatch.\n")
     sections = re.split(r"(?m)^(?=## )", document)
@@ -252,7 +249,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.sleep_by_block", description=__doc__)
     parser.add_argument("--corner", action="append", choices=list(kit.CORNERS))
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--title", default="Current design")
+    parser.add_argument("--title", default="Present design")
     parser.add_argument("--keep", action="store_true", help="keep the ngspice work folders")
     parser.add_argument("--output", help="record file (default runs/DATE-sleep-by-block.md)")
     options = parser.parse_args(argv)
@@ -265,7 +262,10 @@ def main(argv=None):
             results = [future.result() for future in futures]
         except (spice.SpiceError, SplitError, kit.KitError) as error:
             parser.exit(1, f"sleep_by_block: {error}\n")
-    text = table(results)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=PROJECT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "blocks", "benches", "rtl", "syn"], cwd=PROJECT,
+                           capture_output=True, text=True).stdout.strip()
+    text = f"Commit {commit or 'unknown'}{', with uncommitted changes' if dirty else ''}.\n\n" + table(results)
     print(text)
     path = Path(options.output) if options.output else PROJECT / "runs" / f"{datetime.date.today():%Y-%m-%d}-sleep-by-block.md"
     record(path, options.title, text)

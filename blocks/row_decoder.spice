@@ -1,20 +1,20 @@
 * Static NAND row decoder with read and write wordline drivers and a dummy row
 .subckt decoder_inv A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ address buffer, two NAND2 inputs
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.21 L=0.15 nf=1 ad=0.3509 as=0.3509 pd=3 ps=3 $ twice the NMOS, 1.43x for the pfet_01v8 drive at ss
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=1.15 L=0.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ address buffer, two NAND2 inputs and wire
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=3.29 L=0.15 nf=1 ad=0.9541 as=0.9541 pd=7.16 ps=7.16 $ twice the NMOS, 1.43x for the pfet_01v8 drive at ss
 .ends decoder_inv
 
 .subckt decoder_nand2 A B Y VDD VSS
-XNA Y A MID VSS sky130_fd_pr__nfet_01v8 W=0.58 L=0.15 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 $ stack of two into the line driver
-XNB MID B VSS VSS sky130_fd_pr__nfet_01v8 W=0.58 L=0.15 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 $ same as XNA
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.83 L=0.15 nf=1 ad=0.2407 as=0.2407 pd=2.24 ps=2.24 $ one device pulls up, 1.43x for the pfet_01v8 drive at ss
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.83 L=0.15 nf=1 ad=0.2407 as=0.2407 pd=2.24 ps=2.24 $ same as XPA
+XNA Y A MID VSS sky130_fd_pr__nfet_01v8 W=1.53 L=0.15 nf=1 ad=0.4437 as=0.4437 pd=3.64 ps=3.64 $ stack of two into the line driver
+XNB MID B VSS VSS sky130_fd_pr__nfet_01v8 W=1.53 L=0.15 nf=1 ad=0.4437 as=0.4437 pd=3.64 ps=3.64 $ same as XNA
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2.19 L=0.15 nf=1 ad=0.6351 as=0.6351 pd=4.96 ps=4.96 $ one device pulls up, 1.43x for the pfet_01v8 drive at ss
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2.19 L=0.15 nf=1 ad=0.6351 as=0.6351 pd=4.96 ps=4.96 $ same as XPA
 .ends decoder_nand2
 
 * predecode line driver, eight NAND3 inputs and a decoder-high wire
 .subckt decoder_line A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=1.15 L=0.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ eight NAND3 inputs at a fan-out of 4
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=3.29 L=0.15 nf=1 ad=0.9541 as=0.9541 pd=7.16 ps=7.16 $ twice the NMOS, 1.43x for the pfet_01v8 drive at ss
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=3.05 L=0.15 nf=1 ad=0.8845 as=0.8845 pd=6.68 ps=6.68 $ eight NAND3 inputs and the line at a fan-out of 4
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=8.73 L=0.15 nf=1 ad=2.5317 as=2.5317 pd=18.04 ps=18.04 $ twice the NMOS, 1.43x for the pfet_01v8 drive at ss
 .ends decoder_line
 
 * row gate, enable on the device next to the output because it arrives last
@@ -29,13 +29,13 @@ XPB Y PB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2
 
 * wordline drivers on VDD and VSS, so a wordline stays at VSS below VVSS in sleep
 .subckt decoder_rwl A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the PMOS's drive
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.02 L=0.15 nf=1 ad=0.2958 as=0.2958 pd=2.62 ps=2.62 $ sixteen RA gates and wire in 0.3 ns at ss, off in sleep
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.71 L=0.15 nf=1 ad=0.2059 as=0.2059 pd=2 ps=2 $ half the PMOS's drive
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2.03 L=0.15 nf=1 ad=0.5887 as=0.5887 pd=4.64 ps=4.64 $ sixteen RA gates and wire to 90 % in 0.3 ns at ss, off in sleep
 .ends decoder_rwl
 
 .subckt decoder_wwl A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.57 L=0.15 nf=1 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 $ half the PMOS's drive
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.61 L=0.15 nf=1 ad=0.4669 as=0.4669 pd=3.8 ps=3.8 $ thirty-two pass gates and wire in 0.3 ns at ss, off in sleep
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ half the PMOS's drive
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=3.59 L=0.15 nf=1 ad=1.0411 as=1.0411 pd=7.76 ps=7.76 $ thirty-two pass gates and wire to 90 % in 0.3 ns at ss, off in sleep
 .ends decoder_wwl
 
 * one row, read and write wordlines from the shared predecode

@@ -5,13 +5,13 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.487
 .ends timer_inv
 
 .subckt timer_slow A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two stages put CLKD 1.0 ns behind CLK at ss
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.75 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS, long channel leaks little off
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two stages put CLKD 1.25 ns behind CLK at ss
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.42 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS, long channel leaks little off
 .ends timer_slow
 
 .subckt timer_wake A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.68 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ eight stages, WAKE_DONE 1.7 ns (ff) to 3.0 ns after SLEEP
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.68 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS, long channel leaks little off
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.36 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ eight stages, WAKE_DONE 1.7 ns (ff) to 3.0 ns after SLEEP
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.36 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS, long channel leaks little off
 .ends timer_wake
 
 .subckt timer_sense A Y VDD VSS

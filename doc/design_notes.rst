@@ -211,3 +211,48 @@ CI at its limit after the flow's fixes
 --------------------------------------
 
 The landing of the clock root and the wake latch took 45.8 minutes in CI and 47.3 minutes in a rerun of the same commit, against 45. About 231 CPU minutes of whole-macro runs in six slots set that time. About 18 s of each run goes to expanding the kit's transistor subcircuits, which no option changes, and about 70 % of each transient to evaluating the devices. Trials on the read, proof and hold decks (runs/2026-12-26-solver-options.md) showed that the proof's rejected steps are truncation-error rejections, not convergence failures, and that at tt the static sleeping macro of the hold bench takes nearly twice the Newton iterations a step under the trapezoidal rule. The proof and read decks now let ngspice bypass devices whose terminals have not moved, which cut a 200 ns slice of the proof from 212 to 168 s and a read at ss by about an eighth of its run, with the figures moving by at most 0.02 ns and 3 mV. The hold deck integrates by Gear, which halved its transient at tt and moved the hold margin by under 1 mV. Bypass stays out of the hold and sleep decks, because in a hold sweep it let the sleeping macro's VVSS drift by 1 mV, a sign of stale device currents on a node held by nanoamperes. Gear in the proof and read decks took more steps and was slower, and the damped trapezoidal rule (``xmu``) moved the read access by 4 to 13 %, so neither was kept. Q loaded by a kit inverter in place of a kit flip-flop saved about 8 % of a read but made the access 45 ps faster, so the benches keep the flip-flop. A DC sweep in place of the hold bench's slow transient took ten times as long, because every point of the sleeping macro needed about 90 Newton iterations. The clean-clone CI on eac17ef took 42.5 minutes, with every figure within 0.1 ns or 3 mV of the run on eef5035.
+
+Read wordline too slow once the decoder was drawn
+-------------------------------------------------
+
+The drawn decoder's own row, RDEN to the selected RWL at 90 %, took 0.871 ns at ss against 0.6 ns. The wordline drivers had been sized for half the swing in 0.3 ns with an estimated 13 fF of wire, and the schematic alone took 0.746 ns to 90 % with the drawn column's wordline. ``sizing/row_decoder.py`` now sizes the driver for 90 % of the swing in the same 0.3 ns, with the extracted column's wire (0.96 fF a column on an RWL, 1.33 fF on a WWL). The RWL driver's PMOS went from 1.02 to 2.03 um and the row reads 0.552 ns at ss.
+
+Predecode twice as slow with its drawn lines
+--------------------------------------------
+
+With the decoder drawn, ADDR to the predecoded lines took 0.773 ns at ss against 0.339 ns on the schematic. Each predecoded line runs past all sixteen rows and carries about 35 fF of wire, more than its eight NAND3 gates, and the line drivers had been sized for the gates alone. The sizing now adds the extracted line and address wire, and the predecode takes 0.532 ns. The larger address inverters then made the first predecode slices 5 um longer than the rows, so their right edge no longer met the array's. The four inverters now sit in a slice of their own below the lines, a well-spacing gap away, after a first try that abutted them to the lines failed DRC on n-well and metal-1 spacing.
+
+Timer far off its constraint once drawn
+---------------------------------------
+
+The drawn timer put CLKD 1.93 ns behind CLK at ss against the 1.07 ns that flow/constraint.sdc gave the flow, and WAKE_DONE 6.2 ns behind SLEEP, past t_WS. The strips put 3.2 to 4.5 fF of wire on every node of the chains, as much as the gates of the long-channel stages, and the sizing's charge model had none. The model now adds 6 fF a stage, which brings it to the extracted chains, and the slow and wake stages went from L = 0.75 and 0.68 um to 0.42 and 0.36 um. flow/delays.py now simulates the drawn timer and decoder and the kit cells as signoff extracts them, so the constraint describes what is drawn, and the timer's own row holds it within 1.4 % at ss and ff.
+
+Address path short of CLKD after the decoder was drawn
+------------------------------------------------------
+
+With the drawn decoder's predecode (0.555 ns at ss at the time) and its input load (about 30 fF on each address line, half of it the decoder's own wire), the flow's slow corner missed setup on ADDR against RDEN by 0.197 ns. CLKD replicates the registers' clock-to-output and the predecode, and its target rose from 1.0 to 1.25 ns at ss, while the constraint's loads on ADDR, RDEN and WREN now include the drawn decoder's wire. The flow then closed with the same slacks as before. The read access at ss, -40 C went from 4.21 to 4.71 ns, about half of it this later CLKD and the rest the drawn leaves' wire.
+
+VREF decoupling short at the fast corner
+----------------------------------------
+
+Drawn as four 20 um squares, the decoupling read 3.03 pF at ff against 3.0 pF, and only because Magic counts about 134 fF of metal-4 to metal-3 capacitance under the capm, where the capm shields it. The MIM alone gives about 2.89 pF at ff. The squares are now 21 um and read 3.33 pF at ff.
+
+Sleep current at the cold corner was settling, not leakage
+----------------------------------------------------------
+
+With gmin lowered the sleep bench still gave 7.8 nA at ss, far above the devices' leakage. With the clock stopped from the start the same deck gave 0.156 nA, steady over every window. The two clock edges that the bench gave in sleep disturb nodes that only leakage restores at -40 C, and the settling outlasts any window we can afford. With RST_N low every register and latch is cleared and the clock gates are transparent, so the edges were not needed. The idle run showed the same: released from reset 1 ns into the run, its average was -0.79 nA, and held in reset 0.330 nA. Both currents now come from DC solutions (runs/2026-12-26-small-currents.md).
+
+Sleep current by block took minutes to start
+--------------------------------------------
+
+`make sleep-by-block` did not stall in its transient. Its operating point took thousands of iterations: with the blocks' supply nets hung from the bench's VDD through 0 V sources, ngspice's dynamic gmin stepping failed and true gmin stepping took over (2351 iterations at ff, against 142 for the same deck with one supply net). Each block now has a source of its own from ground, the operating point converges in 142 iterations, and a run takes 35 s.
+
+Ringing in the wake trace
+-------------------------
+
+READY rang after its edge in the datasheet's wake plot, from 1.54 to 1.71 V over a nanosecond. The ringing went with Gear and with a 5 ps step, so it is the trapezoidal rule's at the 200 ps step. The dip before READY's edge, CLK's undershoot and SLEEP's overshoot stayed in every run and are the output stages' feedthrough (runs/2026-12-26-wake-method.md). The wake deck now integrates by Gear and gives the datasheet's plot.
+
+Layout slips in the leaves
+--------------------------
+
+In the footer, added contacts at the ends of the contact bars were not enclosed by metal 1 (m1.4 and m1.5), and they now stay 0.145 um inside the ends. In the decoder the even rows' wordline jogs crossed because the track packing put RWL on the inner track where its pin is the outer one, and the outputs are now a group ordered by pin height. A VDD rail near the end of a decoder stack stretched its well over the VSS tap beyond it, and the n-wells across a turned slice cut off Magic's tap reach, so a VSS rail now sits beside the NMOS stacks between two wells. The timer's wake chain in one strip was 38.7 um tall, over the sense row's 34.1 um, and it is split into two strips joined on metal 3.

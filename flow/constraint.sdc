@@ -8,18 +8,19 @@ set decoder_step 0.6
 
 # Timer and predecode
 # Written by flow/delays.py (make flow-delays) from ngspice runs at ss (1.62 V, -40 C, slow) and
-# ff (1.98 V, 100 C, fast), in ns. The timer runs give CLK to CLKD for each edge, the 20 to 80 %
-# edges on CLK and CLKD, and SLEEP to WAKE_DONE, with CLK through a kit buf_8 into the logic's
-# clock root and its registers, and two clock gates on CLKD. The predecode is ADDR to the
-# predecoded lines at the row NAND3 gates, the slower of the line that rises and the line that
-# falls, with the address from kit dfrtp_1 registers.
-set timer_rise [dict create slow 1.073 fast 0.611]
-set timer_fall [dict create slow 1.296 fast 0.690]
-set clk_edge [dict create slow 0.025 fast 0.018]
-set clkd_edge [dict create slow 0.039 fast 0.026]
-set wake_rise [dict create slow 3.170 fast 1.808]
-set wake_fall [dict create slow 0.196 fast 0.102]
-set predecode [dict create slow 0.339 fast 0.176]
+# ff (1.98 V, 100 C, fast), in ns, on the drawn timer and decoder and the kit cells as signoff
+# extracts them. The timer runs give CLK to CLKD for each edge, the 20 to 80 % edges on CLK and
+# CLKD, and SLEEP to WAKE_DONE, with CLK through a kit buf_8 into the logic's clock root and its
+# registers, and two clock gates on CLKD. The predecode is ADDR to the predecoded lines at the
+# row NAND3 gates, the slower of the line that rises and the line that falls, with the address
+# from kit dfrtp_1 registers.
+set timer_rise [dict create slow 1.293 fast 0.639]
+set timer_fall [dict create slow 1.363 fast 0.677]
+set clk_edge [dict create slow 0.037 fast 0.023]
+set clkd_edge [dict create slow 0.054 fast 0.035]
+set wake_rise [dict create slow 3.064 fast 1.458]
+set wake_fall [dict create slow 0.344 fast 0.175]
+set predecode [dict create slow 0.532 fast 0.233]
 
 # Corner of the session
 # The stock flow loads both corners in one session. There minimum delays take the fast corner's
@@ -74,13 +75,15 @@ set_multicycle_path -setup 0 -rise_from [get_clocks clkd] -to [get_clocks {rden 
 # Drivers and loads
 # The macro benches drive the pins through kit buf_2 cells, and the timer drives its flags from
 # unit gates close to inv_2 and nand2_2. The loads are the gate capacitance on each net (device
-# tables at tt) with about 10 fF of wire.
+# tables at tt) with about 10 fF of wire, and on the decoder's inputs the drawn decoder's own
+# wire (extracted) besides.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {RST_N SLEEP RE WE A[*] D[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 [get_ports WAKE_DONE]
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_2 [get_ports {RWL_ACTIVE WWL_ACTIVE}]
-set_load 0.015 [get_ports {ADDR[*]}]
+set_load 0.040 [get_ports {ADDR[*]}]
 set_load 0.018 [get_ports {DIN[*]}]
-set_load 0.055 [get_ports {RDEN WREN}]
+set_load 0.090 [get_ports RDEN]
+set_load 0.105 [get_ports WREN]
 set_load 0.020 [get_ports PRE_N]
 set_load 0.025 [get_ports WPRE_N]
 set_load 0.045 [get_ports WEN]

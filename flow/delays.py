@@ -3,6 +3,7 @@
 
 import argparse
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,7 +14,6 @@ sys.path.insert(0, str(ROOT))
 from gmid import kit, spice  # noqa: E402
 
 OUT = ROOT / "build" / "flow_delays"
-CELL_LIBRARY = Path("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 CELLS = ["buf_2", "buf_8", "clkbuf_16", "clkdlybuf4s50_1", "dfrtp_1", "dlclkp_1", "dlrtn_1", "dlrtp_1",
          "nand2b_2", "nor2b_2"]
 CORNERS = {"slow": "ss", "fast": "ff"}
@@ -33,15 +33,19 @@ class DelayError(RuntimeError):
     pass
 
 
-def cell_text():
-    library = Path(kit.model_library()).parents[2] / CELL_LIBRARY
-    text = library.read_text()
+def extracted():
+    """The drawn timer and decoder and the kit cells, as signoff extracts them for its benches."""
+    cells = [f"sky130_fd_sc_hd__{cell}" for cell in CELLS]
+    for config, names in (("signoff/timer.toml", ["timer"] + cells), ("signoff/row_decoder.toml", ["row_decoder"])):
+        done = subprocess.run(["signoff", "extract", config, *names], cwd=ROOT, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise DelayError(f"signoff extract {config} failed: {done.stderr.strip() or done.stdout.strip()}")
     parts = []
-    for cell in CELLS:
-        found = re.search(rf"^\.subckt sky130_fd_sc_hd__{cell} .*?^\.ends", text, re.M | re.S | re.I)
-        if not found:
-            raise DelayError(f"sky130_fd_sc_hd__{cell} is not in {library}")
-        parts.append(found.group(0))
+    for name in ["timer", "row_decoder"] + cells:
+        path = ROOT / "build" / "extracted" / f"{name}.spice"
+        if not path.is_file():
+            raise DelayError(f"{path} was not written")
+        parts.append(path.read_text())
     return "\n".join(parts) + "\n"
 
 
@@ -58,7 +62,7 @@ def clock(vdd):
 def timer_deck(corner):
     vdd = corner.vdd
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
-    lines = [f"* timer delays at {corner.name}", *header(corner), f".include {ROOT / 'blocks' / 'timer.spice'}", "",
+    lines = [f"* timer delays at {corner.name}", *header(corner), "",
              "* CLK through the bench's buffer into the logic's clock root and its loads", clock(vdd),
              "XROOT CLK 0 0 VDD VDD CLKT sky130_fd_sc_hd__clkbuf_16"]
     lines += [f"XFLOP{index} CLKT 0 VDD 0 0 VDD VDD Q{index} sky130_fd_sc_hd__dfrtp_1" for index in range(ROOT_FLOPS)]
@@ -92,11 +96,13 @@ def predecode_deck(corner):
     vdd = corner.vdd
     half = vdd / 2
     words = " ".join(f"RWL_{word}" for word in range(16)) + " " + " ".join(f"WWL_{word}" for word in range(16))
-    lines = [f"* predecode delay at {corner.name}", *header(corner), f".include {ROOT / 'blocks' / 'row_decoder.spice'}",
+    lines = [f"* predecode delay at {corner.name}", *header(corner),
              "", "* four address flops step the address from 0 to 15 at the first edge and back at the third",
-             clock(vdd), f"VDATA DATA 0 PWL(0 0 2n 0 2.1n {vdd:g} 12n {vdd:g} 12.1n 0)"]
+             clock(vdd), f"VDATA DATA 0 PWL(0 0 2n 0 2.1n {vdd:g} 12n {vdd:g} 12.1n 0)",
+             "* reset first, as the operating point may leave a flop set",
+             f"VRESET RESET_N 0 PWL(0 0 1n 0 1.1n {vdd:g})"]
     for bit in range(4):
-        lines += [f"XADDR{bit} CLK DATA VDD 0 0 VDD VDD ADDR_{bit} sky130_fd_sc_hd__dfrtp_1",
+        lines += [f"XADDR{bit} CLK DATA RESET_N 0 0 VDD VDD ADDR_{bit} sky130_fd_sc_hd__dfrtp_1",
                   f"CADDR{bit} ADDR_{bit} 0 {ADDRESS_WIRE}"]
     lines += [f"XDEC ADDR_0 ADDR_1 ADDR_2 ADDR_3 0 0 {words} DRWL DWWL VDD 0 row_decoder", "",
               ".control", "set num_threads=1", "tran 2p 22n 0 5p",
@@ -136,14 +142,14 @@ def sdc_lines(figures):
     return lines
 
 
-def simulate(flow_corner):
+def simulate(flow_corner, netlists):
     corner = kit.corner(CORNERS[flow_corner])
     figures = {}
     for name, deck, names in (("timer", timer_deck, TIMER_FIGURES),
                               ("predecode", predecode_deck, PREDECODE_FIGURES + [REGISTER_FIGURE])):
         folder = OUT / f"{name}_{corner.name}"
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "cells.spice").write_text(cell_text())
+        (folder / "cells.spice").write_text(netlists)
         output, _ = spice.run(deck(corner), folder)
         try:
             figures.update(measures(output, names))
@@ -157,8 +163,9 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
     try:
+        netlists = extracted()
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            results = dict(zip(CORNERS, pool.map(simulate, CORNERS)))
+            results = dict(zip(CORNERS, pool.map(lambda corner: simulate(corner, netlists), CORNERS)))
     except (DelayError, spice.SpiceError, kit.KitError) as error:
         print(f"delays.py: error: {error}", file=sys.stderr)
         return 1

@@ -149,12 +149,9 @@ def dummy_loads(name, first):
     return strip
 
 
-def line_slice(name, nand, line, inverted, inverter=None):
-    """One predecoded line: its NAND2 and line driver, and an address inverter in front of some."""
-    items = []
-    if inverter is not None:
-        items += [Rail("VSS"), row([inverter["XN"]]), row([inverter["XP"]]), Rail("VDD")]
-    items += [
+def line_slice(name, nand, line, inverted):
+    """One predecoded line: its NAND2 and line driver."""
+    items = [
         Rail("VSS"),
         row([line["XN"]], LINE_FINGER),
         row([line["XP"]], LINE_FINGER),
@@ -169,20 +166,31 @@ def line_slice(name, nand, line, inverted, inverter=None):
     return strip
 
 
+def inverter_slice():
+    """The four address inverters, in a slice of their own so that no line slice outgrows the rows."""
+    inverters = [instance("decoder_inv", f"XI{bit}", A=f"ADDR_{bit}", Y=f"A{bit}B") for bit in range(4)]
+    items = [
+        Rail("VSS"),
+        row([inverter["XN"] for inverter in inverters], LINE_FINGER),
+        row([inverter["XP"] for inverter in inverters], LINE_FINGER),
+        Rail("VDD"),
+    ] + tail(ADDRESS + BUSES)
+    strip = Strip("decoder_inverters", items)
+    strip.build()
+    return strip
+
+
 def predecode():
-    """The eight line slices bottom to top, A[1:0] then A[3:2], inverters in the first two of each."""
+    """The address inverters, then the eight line slices bottom to top, A[1:0] then A[3:2]."""
     pairs = {"A": (("A1B", "A0B"), ("A1B", "ADDR_0"), ("ADDR_1", "A0B"), ("ADDR_1", "ADDR_0")),
              "B": (("A3B", "A2B"), ("A3B", "ADDR_2"), ("ADDR_3", "A2B"), ("ADDR_3", "ADDR_2"))}
-    slices = []
-    for half, base in (("A", 0), ("B", 2)):
+    slices = [inverter_slice()]
+    for half in ("A", "B"):
         for j, (a, b) in enumerate(pairs[half]):
             inverted = f"P{half}{j}B"
             nand = instance("decoder_nand2", f"XP{half}{j}", A=a, B=b, Y=inverted)
             line = instance("decoder_line", f"XL{half}{j}", A=inverted, Y=f"P{half}{j}")
-            inverter = None
-            if j < 2:
-                inverter = instance("decoder_inv", f"XI{base + j}", A=f"ADDR_{base + j}", Y=f"A{base + j}B")
-            slices.append(line_slice(f"decoder_line_{half.lower()}{j}", nand, line, inverted, inverter))
+            slices.append(line_slice(f"decoder_line_{half.lower()}{j}", nand, line, inverted))
     return slices
 
 
@@ -270,13 +278,14 @@ def row_decoder():
     leaf.bridge(leaf.placed[ROWS], leaf.placed[ROWS + 1], needed=("DRWL", "DWWL", "WREN", "VSS"))
     top = y
 
-    # predecode below, its top a gap under the array
+    # predecode below, its top a gap under the array, and the inverters a gap under the lines
     lines = predecode()
-    y = array_y - GAP - sum(strip.width for strip in lines)
+    y = array_y - GAP - sum(strip.width for strip in lines) - GAP
     bottom = y
-    for strip in lines:
+    for index, strip in enumerate(lines):
         leaf.place(strip, strip.height, y)
-        y += strip.width
+        y += strip.width + (GAP if index == 0 else 0)
+    leaf.bridge(leaf.placed[-len(lines)], leaf.placed[-len(lines) + 1], needed=ADDRESS + ["WREN", "VDD", "VSS"])
     leaf.bridge(leaf.placed[-1], leaf.placed[0], needed=BUSES + ["WREN", "VDD", "VSS"])
 
     # RDEN from under the first row down to the bottom edge on met3, over the predecode

@@ -123,6 +123,27 @@ def loads(corner, nets):
     return [netlist.load(elements, net, f"load_{net.lower()}") for net in nets]
 
 
+# The column run takes one row of the decoder and the timer's sense chain and flags on their own.
+# A drawn decoder or timer is extracted flat, so these come from the schematics.
+PIECES = {"row_decoder": ["decoder_nand3", "decoder_rwl", "decoder_wwl", "decoder_row"],
+          "timer": ["timer_inv", "timer_nand2", "timer_detect", "timer_active", "timer_sense", "timer_buf"]}
+
+
+def schematic_pieces(corner):
+    """The schematic subcircuits of PIECES in one file of the run folder."""
+    parts = []
+    for block, names in PIECES.items():
+        text = (ROOT / "blocks" / f"{block}.spice").read_text()
+        for name in names:
+            found = re.search(rf"^\.subckt {name} .*?^\.ends {name}$", text, re.M | re.S)
+            if found is None:
+                raise BlockRunError(f"blocks/{block}.spice has no subcircuit {name}")
+            parts.append(found.group(0))
+    path = corner.folder / "pieces.spice"
+    path.write_text("* schematic pieces of the decoder and the timer\n" + "\n".join(parts) + "\n")
+    return path
+
+
 def inner(flat, instance, path):
     """A net inside the column instance, for an extracted (flat) or a schematic column."""
     return f"{instance}.{path.replace('.', '_')}" if flat else f"{instance}.{path}"
@@ -363,8 +384,8 @@ def column_deck(corner):
         crossing("datan_fall", data_n, "fall", start=read1[0], stop=read1[1]),
         crossing("q_rise", "q", "rise", start=read1[0], stop=read1[1]),
     ]
-    includes = [ROOT / "blocks" / "vref_decap.spice"]
-    return deck("smidge8t model: one column under one row, read 0, write 1, read 1", corner, body, control, includes)
+    return deck("smidge8t model: one column under one row, read 0, write 1, read 1", corner, body, control,
+                [schematic_pieces(corner)])
 
 
 def column_terms(figure):

@@ -5,14 +5,22 @@ from sizing.common import LMIN, NFET, PFET_HVT, current_density, gate_cap, apply
 
 
 COLUMNS = 16
-WORDLINE_WIRE = 13e-15
-# a wordline driver gets 0.3 ns of the 0.6 ns RDEN to RWL budget at ss, to half swing
+# wire of one column's wordline in the extracted column: 0.96 fF on an RWL, 1.33 fF on a WWL
+RWL_WIRE = 0.96e-15
+WWL_WIRE = 1.33e-15
+# A wordline driver gets 0.3 ns of the 0.6 ns RDEN to RWL budget at ss. The budget ends at 90 %
+# of the swing, where the cells' read devices are fully on, so the driver moves that much charge.
 DRIVER_TIME = 0.3e-9
+SWING = 0.9
 FANOUT = 4.0
+# wire of the drawn decoder's buses (extracted): a predecode line runs past all sixteen rows,
+# and an address complement past the two NAND2 gates of its half
+LINE_WIRE = 35e-15
+ADDRESS_WIRE = 12e-15
 
 
-def wordline_load(device_width, per_cell):
-    return COLUMNS * per_cell * gate_cap(NFET, "ss", device_width, width="bitcell") + WORDLINE_WIRE
+def wordline_load(device_width, per_cell, wire):
+    return COLUMNS * (per_cell * gate_cap(NFET, "ss", device_width, width="bitcell") + wire)
 
 
 # Every decoder PMOS is the high-threshold device, because in sleep each gate holds a
@@ -23,7 +31,7 @@ DEVICE_P = PFET_HVT
 def driver(load):
     """PMOS for the rise; NMOS half of the same drive, the fall ends the access and is not on the path."""
     vdd = supply("ss")
-    needed = load * vdd / 2 / DRIVER_TIME
+    needed = load * SWING * vdd / DRIVER_TIME
     pmos = snap(needed / current_density(DEVICE_P, "ss", vdd, vdd / 2))
     return pmos, snap(pmos / hvt_ratio() / 2)
 
@@ -32,8 +40,8 @@ def sizes():
     cell = bitcell_sizes()
     read_device = cell["bitcell8t/XRA"][0][0]
     pass_device = cell["bitcell_half/XPG"][0][0]
-    rwl_p, rwl_n = driver(wordline_load(read_device, 1))
-    wwl_p, wwl_n = driver(wordline_load(pass_device, 2))
+    rwl_p, rwl_n = driver(wordline_load(read_device, 1, RWL_WIRE))
+    wwl_p, wwl_n = driver(wordline_load(pass_device, 2, WWL_WIRE))
 
     # the NAND3 drives one driver at a fan-out of four, NMOS three times a unit for the stack
     scale = hvt_ratio()
@@ -45,7 +53,7 @@ def sizes():
     nand_p = snap(2 * nand_unit)
 
     # a predecode line feeds eight NAND3 inputs
-    line_load = 8 * (gate_cap(NFET, "ss", nand_n) + gate_cap(DEVICE_P, "ss", nand_p))
+    line_load = 8 * (gate_cap(NFET, "ss", nand_n) + gate_cap(DEVICE_P, "ss", nand_p)) + LINE_WIRE
     line_n = snap(line_load / unit_cap / FANOUT)
     line_p = snap(2 * line_n * scale)
 
@@ -55,19 +63,19 @@ def sizes():
     nand2_p = snap(nand2_n * scale)
 
     # each address buffer feeds two NAND2 inputs
-    address_load = 2 * (gate_cap(NFET, "ss", nand2_n) + gate_cap(DEVICE_P, "ss", nand2_p))
+    address_load = 2 * (gate_cap(NFET, "ss", nand2_n) + gate_cap(DEVICE_P, "ss", nand2_p)) + ADDRESS_WIRE
     inverter_n = snap(address_load / unit_cap / FANOUT)
     inverter_p = snap(2 * inverter_n * scale)
     match = f"{scale:.2f}x for the pfet_01v8 drive at ss"
 
     return {
-        "decoder_inv/XN": ((inverter_n, LMIN), "address buffer, two NAND2 inputs"),
+        "decoder_inv/XN": ((inverter_n, LMIN), "address buffer, two NAND2 inputs and wire"),
         "decoder_inv/XP": ((inverter_p, LMIN), f"twice the NMOS, {match}", DEVICE_P),
         "decoder_nand2/XNA": ((nand2_n, LMIN), "stack of two into the line driver"),
         "decoder_nand2/XNB": ((nand2_n, LMIN), "same as XNA"),
         "decoder_nand2/XPA": ((nand2_p, LMIN), f"one device pulls up, {match}", DEVICE_P),
         "decoder_nand2/XPB": ((nand2_p, LMIN), "same as XPA", DEVICE_P),
-        "decoder_line/XN": ((line_n, LMIN), f"eight NAND3 inputs at a fan-out of {FANOUT:g}"),
+        "decoder_line/XN": ((line_n, LMIN), f"eight NAND3 inputs and the line at a fan-out of {FANOUT:g}"),
         "decoder_line/XP": ((line_p, LMIN), f"twice the NMOS, {match}", DEVICE_P),
         "decoder_nand3/XNE": ((nand_n, LMIN), "stack of three into the driver"),
         "decoder_nand3/XNA": ((nand_n, LMIN), "same as XNE"),
@@ -76,9 +84,9 @@ def sizes():
         "decoder_nand3/XPA": ((nand_p, LMIN), "same as XPE", DEVICE_P),
         "decoder_nand3/XPB": ((nand_p, LMIN), "same as XPE", DEVICE_P),
         "decoder_rwl/XN": ((rwl_n, LMIN), "half the PMOS's drive"),
-        "decoder_rwl/XP": ((rwl_p, LMIN), "sixteen RA gates and wire in 0.3 ns at ss, off in sleep", DEVICE_P),
+        "decoder_rwl/XP": ((rwl_p, LMIN), "sixteen RA gates and wire to 90 % in 0.3 ns at ss, off in sleep", DEVICE_P),
         "decoder_wwl/XN": ((wwl_n, LMIN), "half the PMOS's drive"),
-        "decoder_wwl/XP": ((wwl_p, LMIN), "thirty-two pass gates and wire in 0.3 ns at ss, off in sleep", DEVICE_P),
+        "decoder_wwl/XP": ((wwl_p, LMIN), "thirty-two pass gates and wire to 90 % in 0.3 ns at ss, off in sleep", DEVICE_P),
         "decoder_dummy_load/XRA": ((read_device, LMIN), "copy of the bitcell's RA"),
         "decoder_dummy_load/XPGL": ((pass_device, LMIN), "copy of the bitcell's PG"),
         "decoder_dummy_load/XPGR": ((pass_device, LMIN), "copy of the bitcell's PG"),

@@ -14,8 +14,9 @@ SLOW_N, SLOW_P = WMIN, 2 * WMIN
 # WAKE_DONE: eight stages after SLEEP falls, done with 1 ns to spare before t_WS = 4 ns
 WAKE_STAGES = 8
 WAKE_DELAY = 3.0e-9
-# CLK to CLKD replicates register clock-to-output and predecode, 1.0 ns at ss
-CLKD_DELAY = 1.0e-9
+# CLK to CLKD replicates register clock-to-output and predecode, 1.25 ns at ss with the drawn
+# decoder's predecode
+CLKD_DELAY = 1.25e-9
 # SE fires once the slowest bitline is 370 mV down, with 0.1 ns to spare, at every corner
 SE_SWING = 0.37
 SE_SPARE = 0.1e-9
@@ -23,6 +24,9 @@ SENSE_STAGES = 6
 # the buffers drive sixteen sense amplifiers' SE and 13 fF of wire
 SE_LOAD = 16 * 3e-15 + 13e-15
 TAPER = 4.0
+# The drawn strips put 3.2 to 4.5 fF of wire on every node of the chains (extracted timer), and
+# 6 fF brings the charge model to the extracted chains' delays.
+STAGE_WIRE = 6e-15
 # the wordline-active detector trips near this level on the dummy wordline's fall
 DETECT_LEVEL = 0.55
 DETECT_P = (WMIN, 0.5)
@@ -34,18 +38,19 @@ LONG_P = PFET
 
 
 def stage_delay(corner, length, n_width, p_width, pfet=FAST_P):
-    """Inverter driving a copy of itself: charge over the average of the two saturated currents.
+    """Inverter driving a copy of itself and the drawn wire: charge over the average of the two
+    saturated currents.
 
     The charge model leaves out the input slope, so it is scaled by the ratio of the
     gate-delay table's unit inverter to the same model of it at that corner.
     """
-    return charge_delay(corner, length, n_width, p_width, pfet) * slope_factor(corner, pfet)
+    return charge_delay(corner, length, n_width, p_width, pfet, STAGE_WIRE) * slope_factor(corner, pfet)
 
 
-def charge_delay(corner, length, n_width, p_width, pfet):
+def charge_delay(corner, length, n_width, p_width, pfet, wire=0.0):
     vdd = supply(corner)
     load = (gate_cap(NFET, corner, n_width, length) + gate_cap(pfet, corner, p_width, length)
-            + drain_cap(NFET, corner, n_width, length) + drain_cap(pfet, corner, p_width, length))
+            + drain_cap(NFET, corner, n_width, length) + drain_cap(pfet, corner, p_width, length) + wire)
     current = (current_density(NFET, corner, vdd, vdd / 2, length) * n_width
                + current_density(pfet, corner, vdd, vdd / 2, length) * p_width) / 2
     return load * vdd / 2 / current
@@ -59,20 +64,26 @@ def slope_factor(corner, pfet):
     return gate_delay(corner, table_gate("inv", pfet), 1) / charge_delay(corner, LMIN, UNIT_N, UNIT_P, pfet)
 
 
+def table_delay(corner, gate, fanout):
+    """A gate of the gate-delay table with the drawn wire on its output, driven as a unit inverter."""
+    wire = (charge_delay(corner, LMIN, UNIT_N, UNIT_P, FAST_P, STAGE_WIRE)
+            - charge_delay(corner, LMIN, UNIT_N, UNIT_P, FAST_P)) * slope_factor(corner, FAST_P)
+    return gate_delay(corner, table_gate(gate), fanout) + wire
+
+
 def buffer_delay(corner):
-    return 2 * gate_delay(corner, table_gate("inv"), TAPER)
+    return 2 * table_delay(corner, "inv", TAPER)
 
 
 def slow_length():
     """Length of the slow stages that puts CLKD 1.0 ns behind CLK at ss."""
-    fixed = 2 * gate_delay("ss", table_gate("inv"), 1) + buffer_delay("ss")
+    fixed = 2 * table_delay("ss", "inv", 1) + buffer_delay("ss")
     target = (CLKD_DELAY - fixed) / 2
     return round(brentq(lambda length: stage_delay("ss", length, SLOW_N, SLOW_P, LONG_P) - target, LMIN, 2.0), 2)
 
 
 def wake_delay(corner, length):
-    fixed = (gate_delay(corner, table_gate("inv"), 1) + gate_delay(corner, table_gate("nand2"), 1)
-             + gate_delay(corner, table_gate("inv"), 4))
+    fixed = table_delay(corner, "inv", 1) + table_delay(corner, "nand2", 1) + table_delay(corner, "inv", 4)
     return fixed + WAKE_STAGES * stage_delay(corner, length, SLOW_N, SLOW_P, LONG_P)
 
 
@@ -121,7 +132,7 @@ def sizes():
     return {
         "timer_inv/XN": ((UNIT_N, LMIN), "unit inverter of the gate-delay table"),
         "timer_inv/XP": ((UNIT_P, LMIN), "unit inverter of the gate-delay table, hvt", FAST_P),
-        "timer_slow/XN": ((SLOW_N, slow), "two stages put CLKD 1.0 ns behind CLK at ss"),
+        "timer_slow/XN": ((SLOW_N, slow), f"two stages put CLKD {CLKD_DELAY * 1e9:g} ns behind CLK at ss"),
         "timer_slow/XP": ((SLOW_P, slow), f"twice the NMOS, {long_reason}", LONG_P),
         "timer_wake/XN": ((SLOW_N, wake), f"eight stages, WAKE_DONE {span[fastest] * 1e9:.1f} ns ({fastest}) "
                                           f"to {max(span.values()) * 1e9:.1f} ns after SLEEP"),
