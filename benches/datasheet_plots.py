@@ -132,7 +132,7 @@ def main():
                         help="the spec folder of a macro sign-off")
     parser.add_argument("--record", type=Path, default=Path("runs/2026-12-26-sleep-by-block.md"),
                         help="a sleep-by-block record")
-    parser.add_argument("--section", default="Drawn leaves", help="the record's section to plot")
+    parser.add_argument("--section", default="Present design", help="the record's section to plot")
     parser.add_argument("--wake-run", type=Path, default=Path("build/wake-trace/spec/wake/ss"),
                         help="the run folder of the wake bench, which integrates by Gear")
     parser.add_argument("--wake-corner", default="ss")

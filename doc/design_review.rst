@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any block was built, a second review added five cases, a review of the first landing added six more, and a review of the third landing added five. Each finding below is kept with the failing case it describes, how bad it would be, what we changed, and the test or run that watches it now. Where the covering test belongs to a part that is not built yet, the row says so, and the part is on the pending list in ``signoff/pending``.
+The plan was reviewed before any block was built, a second review added five cases, a review of the first landing added six more, a review of the third landing added five, and the review of the plan to draw the whole macro added six. Each finding below is kept with the failing case it describes, how bad it would be, what we changed, and the test or run that watches it now. Where the covering test belongs to a part that is not built yet, the row says so, and the part is on the pending list in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -170,7 +170,7 @@ Findings of the review of the first landing
 Findings of the review of the third landing
 -------------------------------------------
 
-The landing of the model, the logic's testbench, reset test and flow, and the datasheet was reviewed with a clean-clone CI run, the netlists, the traces and single-device operating points. R7 to R10 are open and are answered together with the drawn leaves. The review of the plan to draw the whole macro (D1 to D6) is likewise answered by the drawn macro.
+The landing of the model, the logic's testbench, reset test and flow, and the datasheet was reviewed with a clean-clone CI run, the netlists, the traces and single-device operating points. R7 to R11 are answered with the drawn leaves.
 
 .. list-table::
    :header-rows: 1
@@ -184,25 +184,70 @@ The landing of the model, the logic's testbench, reset test and flow, and the da
    * - R7
      - The sleep and idle currents at tt, ss and sf are mostly the simulator's gmin, so the sleep ratio is a fair figure only at ff.
      - medium
-     - Open: the small currents are to be measured with gmin lowered and the idle current settled.
-     - Pending list, ``sleep_ratio_idle``.
+     - The sleep and hold decks run with gmin at 1e-15 S, and both currents come from DC solutions with the clock stopped and RST_N low. The 7.8 nA left at ss in the review's trial was the settling after the two clock edges that the bench gave in sleep, not a DC current: with no edge the sleeping macro draws 0.156 nA at ss. Both operating points converge by dynamic gmin stepping at every corner.
+     - Sleep bench, every corner: ``sleep.current_ua``, ``sleep.idle_ua`` and the sleep_ratio stretch row. Hold bench, every corner: ``hold.vvss_mv`` and the hold margin. Before and after in runs/2026-12-26-small-currents.md.
    * - R8
      - ``make sleep-by-block`` stalls on the present logic, so the datasheet's split by block is from the earlier logic.
      - low
-     - Open: the cause is not found yet.
-     - Pending list, ``sleep_by_block_rerun``.
+     - It stalled in the operating point, not in the transient. With the blocks' supplies hung from the bench's VDD through 0 V sources, dynamic gmin stepping failed and true gmin stepping took thousands of iterations. Each block now has its own source from ground, and a run takes 35 s.
+     - runs/2026-12-26-sleep-by-block.md at ff and tt, from which the datasheet's split is taken.
    * - R9
      - The crossings of the ranges last ran before the clock root, the wake latch and the request latches.
      - low
-     - Open: ``make crossings`` has not been run on the present logic.
-     - runs/2026-12-25-crossings.md, on the earlier logic.
+     - ``make crossings`` was run again on the design with the drawn leaves.
+     - runs/2026-12-26-crossings.md.
    * - R10
      - READY dips and rings in the wake trace, and CLK undershoots at each edge, which the trapezoidal rule can cause.
      - low
-     - Open for the wake and proof decks. The hold deck now integrates by Gear, because at tt its static macro took nearly twice the Newton iterations a step under the trapezoidal rule.
-     - runs/2026-12-26-solver-options.md for the hold deck. The wake reruns with Gear and a 5 ps step are not made yet.
+     - The ringing after READY's edge went with Gear and with a 5 ps step, so the wake deck now integrates by Gear and the datasheet's wake plot comes from it. The dip before the edge, CLK's undershoot and SLEEP's overshoot stayed in every run and are the output stages' feedthrough. The proof keeps the trapezoidal rule, which moved its wake figure by 0.06 ns.
+     - runs/2026-12-26-wake-method.md, and ``make wake-trace`` for the plot.
    * - R11
      - CI took 45.1 and 45.8 minutes against 45 before any leaf is drawn.
      - low
-     - The proof and read decks bypass devices whose terminals have not moved, and the hold deck integrates by Gear, with the figures unchanged within 0.1 ns and 3 mV (runs/2026-12-26-solver-options.md). The clean-clone CI on eac17ef took 42.5 minutes, and a second on 053b34c 41.6 minutes. The leaves' own checks will need their own time (D2).
+     - The proof and read decks bypass devices whose terminals have not moved and the hold deck integrates by Gear (runs/2026-12-26-solver-options.md). With the leaves drawn the sleep bench takes half its CPU from DC solutions, and the leaves' sign-offs run one simulation at a time beside the column's. See D2.
      - The README's CI section, from the clean-clone run.
+
+Findings of the review of the drawn-macro plan
+----------------------------------------------
+
+The plan to draw the rest of the macro was reviewed before any leaf was drawn. D2 and D3 are answered with the drawn leaves. D1, D4 and D5 belong to the whole macro's assembly, which is not built yet and is on the pending list as ``macro_layout``, and D6 to the 32-word bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The whole macro's LVS would read the typed dummy-row capacitors, and a drawn dummy row without them would run ahead of the wordlines it stands for.
+     - high
+     - To come with the assembly: the dummy wordlines drawn across the sixteen columns with real gate loads, a device-only top for LVS and a bench top with the drawn wires. Until then the macro top keeps CDRWL and CDWWL, and the drawn decoder adds its own 14 fF of bus wire on DRWL and DWWL.
+     - The whole macro's LVS and its read on the whole extraction, not built (pending ``macro_layout``).
+   * - D2
+     - Four extracted leaves and their checks push CI past 45 minutes.
+     - high
+     - One proof run and one read run with every leaf extracted were timed before landing (the README's CI section). The leaves' sign-offs run one simulation at a time beside the column's, and the sleep bench's CPU was halved by DC solutions. No row, corner or sample was dropped.
+     - The README's CI section, from the clean-clone run.
+   * - D3
+     - The timer's row would leave out the clock root that the constraint includes.
+     - high
+     - The timer's row measures CLK to CLKD through the kit's clkbuf_16 root with its register and latch loads and the assembly's CLKT and CLKD wire (25.7 and 10.7 fF), both edges, against flow/constraint.sdc. The constraint is now simulated on the drawn timer and decoder.
+     - The timer's configuration, ``timer.clkd_error_pct`` at ss and ff, within 5 %.
+   * - D4
+     - The stock flow places the logic's pins anywhere, so straight wires cannot reach them.
+     - high
+     - To come with the assembly: an IO constraint file and a macro script that reads the pins from the routed DEF.
+     - layout/macro.py on a fresh flow run and the whole macro's LVS, not built (pending ``macro_layout``).
+   * - D5
+     - An integrator could not power the macro from the stock grid.
+     - high
+     - To come with the assembly: the logic's grid and routing stop at metal 4, VDD and VSS metal-4 straps over the macro, metal 5 free.
+     - The whole macro's LEF check and a trial placement, not built (pending ``macro_layout``).
+   * - D6
+     - A 32-word proof pattern of 1 << k would alias words k and k + 16.
+     - low
+     - The upper sixteen words of the 32-word bank will hold ~(1 << (k - 16)).
+     - The 32-word bank's proof, when it is built.
