@@ -8,6 +8,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from flow.delays import CLKD_WIRE, ROOT_WIRE, timer_circuit  # noqa: E402
+
 CONSTRAINT = ROOT / "flow" / "constraint.sdc"
 FLOW_CORNERS = {"ss": "slow", "ff": "fast"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -15,10 +19,6 @@ FATAL = re.compile(r"^\s*error\b|\berror:|simulation\(s\) aborted|timestep too s
                    r"unknown subckt|no such vector|undefined parameter|unable to open|^\s*\w+\s*=\s*failed|"
                    r"\bmeas\w*\b.*\bfailed", re.IGNORECASE | re.MULTILINE)
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
-# registers and latches on the clock root, as in flow/delays.py
-ROOT_FLOPS = 20
-ROOT_LOW_LATCHES = 3
 
 # Wire loads, fF. The logic's own share is flow/delays.py's: 20 fF of clock net inside the block
 # and 5 fF from its CLKD pin to the two clock gates. The assembly adds a met2 wire each way between
@@ -28,12 +28,10 @@ ROOT_LOW_LATCHES = 3
 # met2 (Magic's sky130A.tech) gives 17.5 aF/um2 of area and 37.76 aF/um of fringe on each edge,
 # and a neighbour 0.3 um away on each side adds 50 aF/um per side, so a 0.14 um wire takes
 # 0.18 fF/um, or 5.8 fF for 32 um.
-LOGIC_CLOCK_NET = 20.0
-LOGIC_CLKD_NET = 5.0
 ASSEMBLY_LENGTH = 32.0
 MET2_PER_UM = (0.14 * 17.5 + 2 * 37.76 + 2 * 50) / 1000
-CLKT_LOAD = LOGIC_CLOCK_NET + ASSEMBLY_LENGTH * MET2_PER_UM
-CLKD_LOAD = LOGIC_CLKD_NET + ASSEMBLY_LENGTH * MET2_PER_UM
+CLKT_LOAD = ROOT_WIRE + ASSEMBLY_LENGTH * MET2_PER_UM
+CLKD_LOAD = CLKD_WIRE + ASSEMBLY_LENGTH * MET2_PER_UM
 
 
 class BenchError(RuntimeError):
@@ -61,34 +59,13 @@ def deck(header, netlist, vdd):
     half = vdd / 2
     lines = ["* CLK to CLKD through the clock root and the drawn timer",
              f".include {header}", f".include {netlist}", "",
-             "VDD VDD 0 {vdd}", "",
-             "* CLK through the bench's buffer into the logic's clock root and its loads",
-             f"VSRC SRC 0 PWL(0 0 5n 0 5.1n {vdd:g} 10n {vdd:g} 10.1n 0 15n 0 15.1n {vdd:g} 20n {vdd:g} 20.1n 0)",
-             "XDRV SRC 0 0 VDD VDD CLK sky130_fd_sc_hd__buf_8",
-             "XROOT CLK 0 0 VDD VDD CLKT sky130_fd_sc_hd__clkbuf_16"]
-    lines += [f"XFLOP{index} CLKT 0 VDD 0 0 VDD VDD Q{index} sky130_fd_sc_hd__dfrtp_1" for index in range(ROOT_FLOPS)]
-    lines += [f"XLATCH{index} 0 CLKT VDD 0 0 VDD VDD L{index} sky130_fd_sc_hd__dlrtn_1"
-              for index in range(ROOT_LOW_LATCHES)]
-    lines += ["XAWAKE 0 CLKT VDD 0 0 VDD VDD AWAKE sky130_fd_sc_hd__dlrtp_1",
-              f"CWIRE CLKT 0 {CLKT_LOAD:.2f}f", "",
-              "* SLEEP through a kit buffer, high until 30 ns and again from 40 ns",
-              f"VSLEEP SLEEP_SRC 0 PWL(0 {vdd:g} 30n {vdd:g} 30.1n 0 40n 0 40.1n {vdd:g})",
-              "XSLEEP SLEEP_SRC 0 0 VDD VDD SLEEP sky130_fd_sc_hd__buf_2",
-              "* SLEEP's and WAKE_DONE's gates in the logic",
-              "XHOLD SLEEP 0 0 VDD VDD SLEEP_LATE sky130_fd_sc_hd__clkdlybuf4s50_1",
-              "XFOOTER AWAKE SLEEP 0 0 VDD VDD FOOTER_GATE sky130_fd_sc_hd__nand2b_2",
-              "XWAKE SLEEP_LATE WAKE_DONE 0 0 VDD VDD WAKE_NEXT sky130_fd_sc_hd__nor2b_2", "",
-              "XT CLKT SLEEP 0 0 CLKD SE WAKE_DONE RWL_ACTIVE WWL_ACTIVE VDD 0 timer",
-              "* two clock gates and the CLKD wire",
-              "XG1 CLKD 0 0 0 VDD VDD G1 sky130_fd_sc_hd__dlclkp_1",
-              "XG2 CLKD 0 0 0 VDD VDD G2 sky130_fd_sc_hd__dlclkp_1",
-              f"CCLKD CLKD 0 {CLKD_LOAD:.2f}f", "",
-              ".control", "set num_threads=1",
-              "* the second clock edges, both past 15 ns, settle before 24 ns",
-              "tran 2p 24n 0 5p",
-              f"meas tran timer_rise trig v(clk) val={half:g} rise=2 targ v(clkd) val={half:g} rise=2",
-              f"meas tran timer_fall trig v(clk) val={half:g} fall=2 targ v(clkd) val={half:g} fall=2",
-              ".endc", ".end"]
+             "VDD VDD 0 {vdd}", "", *timer_circuit(vdd, CLKT_LOAD, CLKD_LOAD),
+             ".control", "set num_threads=1",
+             "* the second clock edges, both past 15 ns, settle before 24 ns",
+             "tran 2p 24n 0 5p",
+             f"meas tran timer_rise trig v(clk) val={half:g} rise=2 targ v(clkd) val={half:g} rise=2",
+             f"meas tran timer_fall trig v(clk) val={half:g} fall=2 targ v(clkd) val={half:g} fall=2",
+             ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

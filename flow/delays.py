@@ -20,7 +20,8 @@ CORNERS = {"slow": "ss", "fast": "ff"}
 # registers and latches on the clock root, as in rtl/smidge8t_ctrl.sv
 ROOT_FLOPS = 20
 ROOT_LOW_LATCHES = 3
-ROOT_WIRE = "20f"
+ROOT_WIRE = 20.0
+CLKD_WIRE = 5.0
 ADDRESS_WIRE = "10f"
 
 TIMER_FIGURES = ["timer_rise", "timer_fall", "clk_edge", "clkd_edge", "wake_rise", "wake_fall"]
@@ -59,16 +60,15 @@ def clock(vdd):
             "XDRV SRC 0 0 VDD VDD CLK sky130_fd_sc_hd__buf_8")
 
 
-def timer_deck(corner):
-    vdd = corner.vdd
-    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
-    lines = [f"* timer delays at {corner.name}", *header(corner), "",
-             "* CLK through the bench's buffer into the logic's clock root and its loads", clock(vdd),
+def timer_circuit(vdd, clock_wire, clkd_wire):
+    """The timer behind the logic's clock root, with the root's loads, SLEEP's gates and CLKD's clock
+    gates; the wires in fF. The timer's own row in signoff/timer.toml simulates the same circuit."""
+    lines = ["* CLK through the bench's buffer into the logic's clock root and its loads", clock(vdd),
              "XROOT CLK 0 0 VDD VDD CLKT sky130_fd_sc_hd__clkbuf_16"]
     lines += [f"XFLOP{index} CLKT 0 VDD 0 0 VDD VDD Q{index} sky130_fd_sc_hd__dfrtp_1" for index in range(ROOT_FLOPS)]
     lines += [f"XLATCH{index} 0 CLKT VDD 0 0 VDD VDD L{index} sky130_fd_sc_hd__dlrtn_1" for index in range(ROOT_LOW_LATCHES)]
     lines += ["XAWAKE 0 CLKT VDD 0 0 VDD VDD AWAKE sky130_fd_sc_hd__dlrtp_1"]
-    lines += [f"CWIRE CLKT 0 {ROOT_WIRE}", "",
+    lines += [f"CWIRE CLKT 0 {clock_wire:.2f}f", "",
               "* SLEEP through a kit buffer, high until 30 ns and again from 40 ns",
               f"VSLEEP SLEEP_SRC 0 PWL(0 {vdd:g} 30n {vdd:g} 30.1n 0 40n 0 40.1n {vdd:g})",
               "XSLEEP SLEEP_SRC 0 0 VDD VDD SLEEP sky130_fd_sc_hd__buf_2",
@@ -77,10 +77,17 @@ def timer_deck(corner):
               "XFOOTER AWAKE SLEEP 0 0 VDD VDD FOOTER_GATE sky130_fd_sc_hd__nand2b_2",
               "XWAKE SLEEP_LATE WAKE_DONE 0 0 VDD VDD WAKE_NEXT sky130_fd_sc_hd__nor2b_2", "",
               "XT CLKT SLEEP 0 0 CLKD SE WAKE_DONE RWL_ACTIVE WWL_ACTIVE VDD 0 timer",
-              "* two clock gates and about 5 fF of wire",
+              "* two clock gates and the CLKD wire",
               "XG1 CLKD 0 0 0 VDD VDD G1 sky130_fd_sc_hd__dlclkp_1",
               "XG2 CLKD 0 0 0 VDD VDD G2 sky130_fd_sc_hd__dlclkp_1",
-              "CCLKD CLKD 0 5f", "",
+              f"CCLKD CLKD 0 {clkd_wire:.2f}f", ""]
+    return lines
+
+
+def timer_deck(corner):
+    vdd = corner.vdd
+    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    lines = [f"* timer delays at {corner.name}", *header(corner), "", *timer_circuit(vdd, ROOT_WIRE, CLKD_WIRE),
               ".control", "set num_threads=1", "tran 2p 45n 0 5p",
               f"meas tran timer_rise trig v(clk) val={half} rise=2 targ v(clkd) val={half} rise=2",
               f"meas tran timer_fall trig v(clk) val={half} fall=2 targ v(clkd) val={half} fall=2",

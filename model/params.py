@@ -25,7 +25,8 @@ READ_MARGIN = 0.12
 PRECHARGE_SHORTFALL = 0.02
 VVSS_DISCHARGED = 0.02
 
-# sleep levels
+# sleep levels, with gmin lowered as in the sleep bench
+SMALL_CURRENT_GMIN = 1e-15
 VVSS_SWEEP = (0.0, 0.9, 0.01)
 VVSS_RAMP = (0.9, 3e-9)
 AWAKE_LEVEL = 0.2
@@ -36,6 +37,7 @@ BENCH_FLOPS = 17
 CLOCKED_INPUTS = {
     "sky130_fd_sc_hd__dfxtp_1": ["CLOCK", "0"],
     "sky130_fd_sc_hd__dfrtp_1": ["CLOCK", "0", "VDD"],
+    "sky130_fd_sc_hd__dfrtp_2": ["CLOCK", "0", "VDD"],
     "sky130_fd_sc_hd__dlrtn_1": ["0", "CLOCK", "VDD"],
     "sky130_fd_sc_hd__dlrtp_1": ["0", "CLOCK", "VDD"],
 }
@@ -444,6 +446,7 @@ def sleep_deck(corner):
         lows.append(inner(flat, "xcol", f"xcell{word}.{low_side}"))
     body.append(f"RHOLDLATCH {inner(flat, 'xcol', 'xsense.data_n')} VDD_COLUMN 1")
 
+    body += ["", f".option gmin={SMALL_CURRENT_GMIN:g}"]
     control = [f"dc VSWEEP {low} {high} {step}", "let unheld = 0"]
     control += [f"let unheld = unheld + (vecmax(v({node}) - (v(vdd) + v(vvss)) / 2) gt 0)" for node in lows]
     control += [
@@ -483,6 +486,7 @@ def periphery_deck(corner):
     if registers:
         body += ["", "* registers that RST_N does not clear, tied at 0 as two edges with their inputs low leave them"]
         body += [f"RHOLD{register.upper()} xctrl.{register}.{FLOP_SLAVE_HIGH} VDD_LOGIC 1" for register in registers]
+    body += ["", f".option gmin={SMALL_CURRENT_GMIN:g}"]
     control = [
         "op",
         "let logic_a = i(vlogic)",
