@@ -67,7 +67,7 @@ signoff: all
 # what CI runs: a clean build, committed netlists and benches reproduced, tests, sign-off of
 # the drawn column and leaves and then of the macro. At most six simulations go at once because
 # a whole-macro run takes about 3 GB. The tables and the logic's flow build side by side, and the
-# tests and the leaves' sign-offs, one simulation at a time, run beside the column's sign-off.
+# tests and the leaves' sign-offs run beside the column's, three, one and two simulations at once.
 check:
 	rm -rf build
 	$(MAKE) -j2 tables logic
@@ -75,9 +75,10 @@ check:
 	git diff --exit-code -- blocks benches
 	test -z "$$(git status --porcelain -- blocks benches)"
 	python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
-	(for leaf in $(LEAF_CONFIGS); do signoff run -j 1 signoff/$$leaf.toml > build/signoff-$$leaf.log 2>&1; done) & leaves=$$!; \
-	signoff run -j 5 signoff/column.toml | tee build/signoff-column.log; \
-	wait $$leaves; for leaf in $(LEAF_CONFIGS); do cat build/signoff-$$leaf.log; done; \
+	(for leaf in row_decoder sleep_footer vref_decap; do signoff run -j 1 signoff/$$leaf.toml > build/signoff-$$leaf.log 2>&1; done) & leaves=$$!; \
+	signoff run -j 2 signoff/timer.toml > build/signoff-timer.log 2>&1 & timer=$$!; \
+	signoff run -j 3 signoff/column.toml | tee build/signoff-column.log; \
+	wait $$leaves $$timer; for leaf in $(LEAF_CONFIGS); do cat build/signoff-$$leaf.log; done; \
 	wait $$tests; status=$$?; cat build/pytest.log; exit $$status
 	signoff run -j 6 signoff/smidge8t.toml | tee build/signoff.log
 	cat signoff/pending

@@ -15,8 +15,8 @@ HOLD_RAMP = 200e-9
 SMALL_CURRENT_GMIN = 1e-15
 
 
-def deck(title, body, control):
-    lines = [title, HEADER, ".include blocks/smidge8t.spice", "", loads(), "", macro_instance(), ""]
+def deck(title, body, control, flops=True):
+    lines = [title, HEADER, ".include blocks/smidge8t.spice", "", loads(flops), "", macro_instance(), ""]
     lines += body
     lines += ["", ".control", "set num_threads=1"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -25,9 +25,11 @@ def deck(title, body, control):
 def awake_start():
     """Reset released before the first edge, which sets AWAKE.
 
-    SLEEP is low from the start, so the footer is on, and these benches skip the
-    operating point and start from the stored pattern by initial conditions. A
-    nodeset alone let the operating point settle every cell at its trip point at ss.
+    SLEEP is low from the start, so the footer is on. The read bench starts from the
+    operating point of the awake macro in reset with the pattern and latches pinned,
+    which costs less than the power-up from initial conditions that the power bench
+    still takes. A nodeset alone let the operating point settle every cell at its trip
+    point at ss.
     """
     stimulus = Stimulus(start={"SLEEP": 0, "RST_N": 0})
     stimulus.set("RST_N", 1, 3e-9)
@@ -55,10 +57,11 @@ def read_bench():
 
     nodes = ["v(vdd)", "v(clk)", "v(vref)", "v(xdut.se)"] + [f"v(q_{c})" for c in range(BITS)]
     nodes += [f"v(xdut.rbl_{c})" for c in range(BITS)]
-    body = [stimulus.sources(), "", "* pattern and latches, each latch opposite to its first read",
-            pattern_ics(read_pattern), latch_ics(0xFFFF), "",
+    body = [stimulus.sources(), "", "* pattern and latches, each latch opposite to its first read, held for the",
+            "* operating point of the awake macro in reset",
+            op_holds(read_pattern, latch=0xFFFF), "",
             "* devices whose terminals have not moved skip their evaluation, a tenth less CPU or more",
-            ".options bypass=1", f".tran 10p {seconds(stop)} 0 100p uic"]
+            ".options bypass=1", f".tran 10p {seconds(stop)} 0 100p"]
     control = [saves(nodes), "run", "let half = v(vdd)[0] / 2", "let access = 0", "let margin = 1"]
     for label, rise, value in (("zero", rise_zero, 0x0000), ("one", rise_one, 0xFFFF)):
         window = f"from={seconds(rise - 1e-9)} to={seconds(rise + PERIOD / 2)}"
@@ -119,8 +122,8 @@ def hold_bench():
         f".option gmin={SMALL_CURRENT_GMIN:g}",
         "* the sweep is slow against the half cells, so the transient traces their DC curves",
         "* Gear integration, because at tt the static macro takes nearly twice the Newton iterations",
-        "* a step under the trapezoidal rule",
-        ".options method=gear",
+        "* a step under the trapezoidal rule, and the static macro's devices bypassed",
+        ".options method=gear bypass=1",
         f".tran 2n {seconds(stop)} 0 2n",
     ]
     cells = [f"v({cell_node(word, column, side)})" for word in range(WORDS) for column in range(BITS)
@@ -161,7 +164,7 @@ def hold_bench():
         "setscale swept",
         "wrdata butterfly.txt v(out_left) v(out_right)",
     ]
-    return deck("smidge8t hold: sleeping macro at DC and the butterfly at its VVSS", body, control)
+    return deck("smidge8t hold: sleeping macro at DC and the butterfly at its VVSS", body, control, flops=False)
 
 
 # sleep: the sleeping macro from its DC solution, then the awake idle macro from its own
@@ -245,7 +248,7 @@ def sleep_bench():
         'echo "idle_ua = $&idle_ua"',
         'echo "ratio_pct = $&ratio_pct"',
     ]
-    return deck("smidge8t sleep: retention current against awake idle", body, control)
+    return deck("smidge8t sleep: retention current against awake idle", body, control, flops=False)
 
 
 # power: alternating reads and writes, every bit toggling

@@ -2,6 +2,9 @@ smidge8t sense: sixteen sense amplifiers on one VREF, kick and read-1 threshold
 .include blocks/sense_amp.spice
 .include blocks/vref_decap.spice
 
+* devices whose terminals have not moved are bypassed, which saved a seventh of a run
+.options bypass=1
+
 .csparam supply={vdd}
 .param period=3n
 .param vref0={vdd-0.25}

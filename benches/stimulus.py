@@ -96,12 +96,19 @@ def macro_instance():
     return "XDUT " + " ".join(pins) + " smidge8t"
 
 
-def loads():
-    lines = ["* each Q loads a kit flip-flop and 10 fF, VREF comes through 1 kOhm"]
+def loads(flops=True):
+    """The pins' loads. A bench of the static macro leaves out the flip-flops, which sit on the
+    bench's own supply and move nothing at DC."""
+    if flops:
+        lines = ["* each Q loads a kit flip-flop and 10 fF, VREF comes through 1 kOhm"]
+    else:
+        lines = ["* each Q loads 10 fF, VREF comes through 1 kOhm"]
     for index in range(BITS):
-        lines.append(f"XQFF{index} CLK Q_{index} 0 0 VDD VDD QFF_{index} sky130_fd_sc_hd__dfxtp_1")
+        if flops:
+            lines.append(f"XQFF{index} CLK Q_{index} 0 0 VDD VDD QFF_{index} sky130_fd_sc_hd__dfxtp_1")
         lines.append(f"CQ{index} Q_{index} 0 10f")
-    lines.append("XREADYFF CLK READY 0 0 VDD VDD READY_FF sky130_fd_sc_hd__dfxtp_1")
+    if flops:
+        lines.append("XREADYFF CLK READY 0 0 VDD VDD READY_FF sky130_fd_sc_hd__dfxtp_1")
     lines.append("VVREF VREF_SRC 0 {vdd-0.25}")
     lines.append("RVREF VREF_SRC VREF 1k")
     lines.append("VDD VDD 0 {vdd}")

@@ -230,7 +230,7 @@ The drawn timer put CLKD 1.93 ns behind CLK at ss against the 1.07 ns that flow/
 Address path short of CLKD after the decoder was drawn
 ------------------------------------------------------
 
-With the drawn decoder's predecode (0.555 ns at ss at the time) and its input load (about 30 fF on each address line, half of it the decoder's own wire), the flow's slow corner missed setup on ADDR against RDEN by 0.197 ns. CLKD replicates the registers' clock-to-output and the predecode, and its target rose from 1.0 to 1.25 ns at ss, while the constraint's loads on ADDR, RDEN and WREN now include the drawn decoder's wire. The flow then closed with the same slacks as before. The read access at ss, -40 C went from 4.21 to 4.71 ns, about half of it this later CLKD and the rest the drawn leaves' wire.
+With the drawn decoder's predecode (0.555 ns at ss at the time) and its input load (about 30 fF on each address line, half of it the decoder's own wire), the flow's slow corner missed setup on ADDR against RDEN by 0.197 ns. CLKD replicates the registers' clock-to-output and the predecode, and its target rose from 1.0 to 1.25 ns at ss, while the constraint's loads on ADDR, RDEN and WREN now include the drawn decoder's wire. The flow then closed, with 0.099 ns left on the address path at ss. The read access at ss, -40 C went from 4.21 to 4.75 ns (clean-clone CI on 3e3f865), about half of it this later CLKD and the rest the drawn leaves' wire.
 
 VREF decoupling short at the fast corner
 ----------------------------------------
@@ -256,3 +256,19 @@ Layout slips in the leaves
 --------------------------
 
 In the footer, added contacts at the ends of the contact bars were not enclosed by metal 1 (m1.4 and m1.5), and they now stay 0.145 um inside the ends. In the decoder the even rows' wordline jogs crossed because the track packing put RWL on the inner track where its pin is the outer one, and the outputs are now a group ordered by pin height. A VDD rail near the end of a decoder stack stretched its well over the VSS tap beyond it, and the n-wells across a turned slice cut off Magic's tap reach, so a VSS rail now sits beside the NMOS stacks between two wells. The timer's wake chain in one strip was 38.7 um tall, over the sense row's 34.1 um, and it is split into two strips joined on metal 3.
+
+Model bench blind to an upsized register
+----------------------------------------
+
+The first clean-clone run after the constraint's new loads failed a test of the model bench: the flow had upsized four address registers to dfrtp_2, and the model's block runs know the clock inputs of each register cell by name. The local build had not shown it, because running flow/run.py by hand leaves the logic's SPICE netlist as it was until `make logic` types it out again. dfrtp_2 is now known to the model bench and listed among its cells.
+
+CI over 45 minutes with the leaves extracted
+--------------------------------------------
+
+The first clean-clone run with every leaf extracted took 49.0 minutes on 3e3f865 (runs of the macro 15 to 20 % longer than in the run on 084587d, 243 against 208 CPU minutes, and the leaves' sign-offs one after another before the macro). The sense amplifiers' bench, which has no drawn leaf but the decoupling, took 35 % longer, so part of it is the machine. About 20 s of every whole-macro run is ngspice expanding the kit's subcircuits, and nothing of ours changes that, so the savings came from work that the benches did without need, each tried on one run first:
+
+- The hold and sleep benches no longer load Q and READY with kit flip-flops, which sit on the bench's own supply and move nothing at DC. A hold run lost a fifth of its devices' setup and solve. The mismatch draws of the other devices shift with the netlist, so each hold sample is a new draw.
+- The hold and sense decks bypass devices whose terminals have not moved, which cut a hold run by an eighth and a sense run by a seventh, with the hold margin moved by 0.14 mV and the kick by 0.001 mV.
+- The read bench starts from the operating point of the awake macro in reset, with the pattern and latches pinned, in place of a power-up from initial conditions that took 9 of its 53 s of transient. The read access at ss moved by 7 ps.
+- The proof's step cap went from 1 to 2 ns, which takes 500 of its 10,300 steps out of the stopped-clock microsecond, with every figure of the proof at tt unchanged.
+- The leaves' sign-offs run side by side with the column's.

@@ -4,9 +4,11 @@ smidge8t is a 16-word by 16-bit synchronous single-port SRAM hard macro on SKY13
 
 Every device is sized by the gm/ID method. A Python flow (gmid/) sweeps nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt in ngspice at each corner and stores lookup tables, and one script a block (sizing/) reads them and writes the device, W and L of each transistor in that block's hand-written netlist (blocks/). Every PMOS of the periphery that holds the full supply off in sleep, and the bitcell's pull-up, is a pfet_01v8_hvt, so the macro leaks tens of nA at the fast corner.
 
-One bit column is drawn (layout/, gdstk): sixteen cells at a 3.95 um pitch, the read-bitline precharge and sense amplifier, and the write driver. Its DRC, LVS and extraction run through sign-off, and every macro bench simulates the extracted column. The picture below lies on its side in two halves, the sense amplifier at the top left, the sixteen cells in the middle and the write driver at the bottom right.
+The analog part of the macro is drawn (layout/, gdstk): the bit column (sixteen cells at a 3.95 um pitch, the read-bitline precharge and sense amplifier, and the write driver), the row decoder with its wordline drivers and dummy row, the timer, the sleep footer with its driver and clamp, and the VREF decoupling in the kit's MIM capacitor. Each leaf has a sign-off configuration of its own (DRC in KLayout and Magic, LVS, extraction and one row on the leaf alone), and every macro bench simulates the five leaves as Magic extracts them. The whole macro is not assembled yet. The picture below lies on its side in two halves, the sense amplifier at the top left, the sixteen cells in the middle and the write driver at the bottom right, and the one after it shows the other leaves, left to right the decoder, the timer, the footer and the decoupling.
 
 ![The drawn bit column](doc/column_layout.png)
+
+![The drawn leaves](doc/leaves_layout.png)
 
 ```
             A[3:0] RE WE D[15:0] SLEEP RST_N CLK
@@ -35,33 +37,35 @@ One bit column is drawn (layout/, gdstk): sixteen cells at a 3.95 um pitch, the 
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
-| function_tt, wrong bits over the proof | 0 bits | 0 | tt | schematic, extracted column | met |
-| function, the same at every corner | 0 bits | 0 | all five | schematic, extracted column | met |
-| wake_to_read, worst permitted release | at most 20 ns | 18.48 ns | ss | schematic, extracted column | met |
-| read_access, CLK to Q | at most 5 ns | 4.21 ns | ss, -40 C (4.06 ns at 100 C) | schematic, extracted column | met |
-| read_margin, 10 mismatch samples a corner | at least 120 mV | 328 mV | sf, sample 7 | schematic, extracted column | met |
+| function_tt, wrong bits over the proof | 0 bits | 0 | tt | extracted leaves | met |
+| function, the same at every corner | 0 bits | 0 | all five | extracted leaves | met |
+| wake_to_read, worst permitted release | at most 20 ns | 19.24 ns | ss | extracted leaves | met |
+| read_access, CLK to Q | at most 5 ns | 4.75 ns | ss, -40 C (4.51 ns at 100 C) | extracted leaves | met |
+| read_margin, 10 mismatch samples a corner | at least 120 mV | 311 mV | ss, sample 7 | extracted leaves | met |
 | column_read_margin, the column alone, 10 samples | at least 120 mV | 335 mV | tt, sample 6 | extracted column | met |
 | column_read_margin_corners (own row), 10 samples a corner | at least 120 mV | 332 mV | ss, sample 7 | extracted column | met |
-| hold_margin, 20 mismatch samples a corner | at least 120 mV | 252 mV | fs, sample 18 | schematic test cell, VVSS from the macro with the extracted column | met |
-| sleep_current | at most 8 uA | 0.093 uA | ff | schematic, extracted column | met |
-| active_power | at most 1 mW | 0.546 mW | tt | schematic, extracted column | met |
-| vref_kick (own row), sixteen sense amplifiers | at most 30 mV | 24.1 mV | ff | schematic | met |
-| model_access, model against transistors | within 15 % | 1.72 % | ff | model, schematic with extracted column | met |
+| hold_margin, 20 mismatch samples a corner | at least 120 mV | 323 mV | fs, sample 15 | schematic test cell, VVSS from the macro with extracted leaves | met |
+| sleep_current | at most 8 uA | 0.083 uA | ff | extracted leaves, gmin 1e-15 S | met |
+| active_power | at most 1 mW | 0.619 mW | tt | extracted leaves | met |
+| vref_kick (own row), sixteen sense amplifiers | at most 30 mV | 21.0 mV | ff | schematic sense amplifiers, extracted decoupling | met |
+| model_access, model against transistors | within 15 % | 0.97 % | ss | model, extracted leaves | met |
+| decoder rwl_rise (own row), RDEN to RWL at 90 % | at most 0.6 ns | 0.552 ns | ss | extracted decoder | met |
+| timer clkd_error (own row), CLK to CLKD against the constraint | within 5 % | 1.43 % | ff (1.39 % at ss) | extracted timer and kit cells | met |
+| footer settle (own row), FOOTER_ON to VVSS below 50 mV | at most 1.0 ns | 0.627 ns | fs | extracted footer | met |
+| decap cap (own row), capacitance at VREF | at least 3.0 pF | 3.33 pF | ff | extracted decoupling | met |
 | logic_bench, failed checks | 0 | 0 | | model | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | RTL, Icarus | met |
 | flow_violations | 0 | 0 | | routed logic | met |
-| flow_setup_slack | at least 0 ns | 0.000 ns (the wake latch borrowing, 0.39 ns of borrow to spare; 0.121 ns on the next path) | slow and fast | routed logic | met |
-| flow_hold_slack | at least 0 ns | 0.046 ns | fast | routed logic | met |
-| wake_to_read_fast (stretch) | at most 10 ns | 18.48 ns | ss | schematic, extracted column | missed |
-| sleep_ratio (stretch) | at most 25 % | 59.1 % at ff (74.9 % fs, 24.3 % sf, 18.7 % tt, 11.0 % ss) | ff | schematic, extracted column | missed at ff; the other corners are not valid figures (below) |
+| flow_setup_slack | at least 0 ns | 0.000 ns (the wake latch borrowing, 0.53 ns of borrow to spare; 0.099 ns on the next path) | slow and fast | routed logic | met |
+| flow_hold_slack | at least 0 ns | 0.048 ns | fast | routed logic | met |
+| wake_to_read_fast (stretch) | at most 10 ns | 19.24 ns | ss | extracted leaves | missed |
+| sleep_ratio (stretch) | at most 25 % | 59.9 % at fs (40.1 to 59.9 % over the corners) | fs | extracted leaves, gmin 1e-15 S | missed |
 
-The figures are from the clean-clone `.ci/run` of 2026-12-26 on commit eac17ef (42.5 minutes), in which both sign-offs, the drawn column's and the macro's, ended SIGNOFF PASS. doc/datasheet.md gives every figure at every corner. "Schematic, extracted column" means that every block is simulated from its schematic except the drawn column, which is Magic's extraction with capacitance, and the logic is the routed netlist of the stock OpenROAD flow. The drawn column's own configuration (DRC in KLayout and Magic, LVS in netgen, extraction, its rows and its layout fault) passed in the same run, and the three planted faults of the macro failed their rows as they should: a length slip in the read wordline driver and one in the sense-enable chain (read_access), and the clock gates without the wake latch (logic_bench). A fourth, FOOTER_ON without its asynchronous term, runs outside CI (`make footer-fault`). In runs/2026-12-26-footer-fault.md (commit 053b34c) it moved the wake-to-read at ss from 8.35 ns to 12.96 ns with 8 wrong bits, as it had on the first form of the enable latches (runs/2026-12-26-footer-fault-enable-latches.md, commit 9efcc66, 8.41 to 12.96 ns).
+The figures are from the clean-clone `.ci/run` of 2026-12-26 on commit 3e3f865, in which the sign-offs of the macro, the column and the four leaves all ended SIGNOFF PASS. doc/datasheet.md gives every figure at every corner. "Extracted leaves" means that the column, the row decoder, the timer, the footer and the VREF decoupling are Magic's extractions with capacitance, the logic is the routed netlist of the stock OpenROAD flow, and the kit's standard cells are their SPICE netlists. No probe, pin switch or `.ic` of a macro bench lands inside the decoder, timer, footer or decoupling, and those inside the column use its flat names. The three planted faults of the macro failed their rows as they should: a length slip in the read wordline driver and one in the sense-enable chain, both drawn as the patched netlist says (read_access), and the clock gates without the wake latch (logic_bench). A fourth, FOOTER_ON without its asynchronous term, runs outside CI (`make footer-fault`, runs/2026-12-26-footer-fault.md, commit 053b34c).
 
-The flow's setup slack is 0.000 ns because the wake latch borrows time from the clock's low phase when WAKE_DONE arrives late. The borrow has 0.39 ns to spare at ss, and the next worst paths, from the wake latch to the clock gates and from the address registers to the decoder against RDEN, have 0.121 and 0.130 ns.
+Drawing the leaves cost the read access 0.54 ns at ss. The wordline drivers, the predecode and the timer's chains were sized again for their drawn wire (doc/design_notes.rst), and CLKD, which replicates the address registers' clock-to-output and the predecode, now lags CLK by 1.29 ns at ss with the clock root included, against 1.07 ns before. flow/constraint.sdc is simulated on the drawn timer and decoder, and the timer's own row holds it within 1.4 %. The flow's setup slack is 0.000 ns because the wake latch borrows time from the clock's low phase when WAKE_DONE arrives late. The borrow has 0.53 ns to spare at ss, and the next worst path, from the address registers to the decoder against RDEN, has 0.099 ns.
 
-The sleep current at ff is 93 nA, and VVSS sleeps at 242 to 476 mV over the corners. The proof also prints `wake_run2_ns`, the wake-to-read of a release exactly t_WS before the serving edge: 6.09 to 8.30 ns over the five corners, against 16.24 to 18.48 ns for the worst permitted release. The release sweep (runs/2026-12-26-release-sweep.md, commit 4edb78d) moved SLEEP's fall over one clock period in 0.5 ns steps at ss, fs and sf: every fall at least t_WS before an edge was served at that edge, every later one at the next edge or already at the first, with no wrong bit in the 60 runs, and the worst wake-to-read was 17.41 ns. On the first form of the enable latches (commit 92b101e) the same sweep found releases inside t_WS that raised READY at an edge that served no read (runs/2026-12-26-release-sweep-enable-latches.md and doc/design_notes.rst). The crossings of the ranges (runs/2026-12-25-crossings.md, commit 135755e) found no miss, but they ran on the logic before the clock root and the enable latches and have not been run again. The sleep current by block (runs/2026-12-25-sleep-by-block.md) was taken on the logic before the clock root. `make sleep-by-block` on the present logic did not finish: after 6 CPU minutes its runs were still early in the transient, where the earlier logic took under a minute, and the cause is not yet found. It is in the pending list.
-
-The sleep bench averages the awake idle current 15 to 35 ns after the wake edge. At tt, ss, sf and fs the idle and sleep currents are a few nA to a few tens of nA, and there the average is within the numerical error of the transient. At ss the idle figure was -66 nA in the run on 92b101e and 101 nA in the next, on the same sleep deck, and a run of that deck to 3 us with a 10 ns step limit in place of 1 ns gave 265 nA idle and 3.4 nA asleep in place of 5.8 nA (runs/2026-12-26-idle-window.md). The sleep_ratio stretch row is therefore a fair figure at ff alone, where the two runs give 92.7 and 94.0 nA asleep and 157 and 177 nA idle (59 % and 53 %). The model's sleep current, from operating points of each block, is the better figure at the other corners (datasheet). A DC measurement of the awake idle current is not built, and it is in the pending list, signoff/pending.
+The sleep and idle currents are taken from DC solutions with the clock stopped, with ngspice's gmin lowered to 1e-15 S, so that they are the devices' leakage (runs/2026-12-26-small-currents.md). The sleep current at ff is 83 nA and VVSS sleeps at 262 to 478 mV over the corners. The sleep ratio is now a fair figure at every corner, and it misses the 25 % stretch row at every one, because the logic, the timer and the decoder are not footed. The proof also prints `wake_run2_ns`, the wake-to-read of a release exactly t_WS before the serving edge. The release sweep (runs/2026-12-26-release-sweep.md, commit 4edb78d) moved SLEEP's fall over one clock period in 0.5 ns steps at ss, fs and sf with no wrong bit. The crossings of the ranges (runs/2026-12-26-crossings.md, commit bd28bbb) found no miss, with the read access at 4.76 ns at ss, -40 C with low passives and the hold margin at 427 mV at fs, -40 C. The sleep current by block (runs/2026-12-26-sleep-by-block.md) and the wake trace's integration method (runs/2026-12-26-wake-method.md) are recorded too.
 
 ## Getting started
 
@@ -99,13 +103,13 @@ Synchronous inputs are set up before the rising edge. SLEEP's fall has a mandato
 | gmid/ | ngspice sweeps, lookup tables and gate-delay tables (`make tables`, under build/gmid) |
 | sizing/ | one sizing script a block (`make sizes`) |
 | blocks/ | hand-written block netlists; column.spice and smidge8t.spice are typed out by blocks/make_top.py |
-| layout/ | gdstk scripts of the bit column (`make layout`, build/gds/column.gds) and its picture (`make layout-picture`, doc/column_layout.png) |
+| layout/ | one gdstk script a drawn leaf, the column, row decoder, timer, sleep footer and VREF decoupling (`make layout`, build/gds/), on the strip helper layout/common.py, and the pictures (`make layout-picture`, doc/column_layout.png and doc/leaves_layout.png) |
 | rtl/, syn/ | control logic in SystemVerilog and its Yosys script (`make logic` maps, routes and exports it) |
 | model/ | the real-number SystemVerilog model of the macro, the script that takes its parameters from block runs at a corner, and the model bench that compares it with the transistors |
 | tb/ | the logic's self-checking testbench around the model and its reset test, in Icarus (`python3 tb/run.py`) |
 | flow/ | the stock OpenROAD flow on the logic (`python3 flow/run.py`, work in build/flow), its constraints with the timer and predecode delays that `make flow-delays` simulates, and the export of the routed netlist to the SPICE that the transistor benches simulate (flow/flow.mk) |
-| benches/ | ngspice decks, mostly typed out by benches/make_proof.py and benches/make_benches.py (sense.sp and column_read.sp are hand-written), the hold margin script, the sleep current by block (`make sleep-by-block`), the crossings and release sweep (`make crossings`, `make release-sweep`) and the datasheet's curves (`make datasheet-plots`) |
-| signoff/ | sign-off configurations of the macro and the drawn column, the copies of the locked limits and the pending list |
+| benches/ | ngspice decks, mostly typed out by benches/make_proof.py and benches/make_benches.py (sense.sp, column_read.sp, decoder_rise.sp, footer_settle.sp and decap.sp are hand-written), the timer's command bench, the hold margin script, the sleep current by block (`make sleep-by-block`), the crossings and release sweep (`make crossings`, `make release-sweep`) and the datasheet's curves (`make datasheet-plots`, with the wake trace of `make wake-trace`) |
+| signoff/ | sign-off configurations of the macro and of each drawn leaf, the copies of the locked limits and the pending list |
 | doc/ | the datasheet and its curves, the design review table, the design notes and the column's layout picture |
 | runs/ | records of runs made outside CI, with their dates |
 | tests/ | Python tests; inputs written by the project are in tests/cases, the planted faults in tests/faults |

@@ -34,38 +34,45 @@ Wake starts without a clock. FOOTER_ON is the OR of AWAKE and SLEEP low, so the 
 | Clock | 100 MHz | from outside |
 | Synchronous inputs | set up before the rising edge | the benches change them at the falling edge |
 | t_WS, SLEEP fall to the serving edge | at least 4 ns | a later fall is served one edge later |
-| Read access, CLK to Q | 4.21 ns at -40 C, 4.06 ns at 100 C | ss, 1.62 V, extracted column |
-| Wake to read, release exactly t_WS before the edge | 6.09 to 8.30 ns | over the five corners |
-| Wake to read, worst permitted release | 16.24 to 18.48 ns | over the five corners, at most 20 ns |
+| Read access, CLK to Q | 4.75 ns at -40 C, 4.51 ns at 100 C | ss, 1.62 V, extracted leaves |
+| Wake to read, release exactly t_WS before the edge | 6.32 to 9.03 ns | over the five corners |
+| Wake to read, worst permitted release | 16.40 to 19.24 ns | over the five corners, at most 20 ns |
 
-The access and wake figures are from the clean-clone CI run on eac17ef (schematic blocks, extracted column). A release just too late for an edge waits one clock period more, so the worst permitted wake-to-read is one period plus t_WS plus the read access. The release sweep (runs/2026-12-26-release-sweep.md) moved SLEEP's fall over one period in 0.5 ns steps at ss, fs and sf and found every fall at least t_WS before an edge served at that edge, every later fall served at the next edge or the first, and no wrong bit.
+The access and wake figures are from the clean-clone CI run on 3e3f865 (every drawn leaf extracted). A release just too late for an edge waits one clock period more, so the worst permitted wake-to-read is one period plus t_WS plus the read access. The release sweep (runs/2026-12-26-release-sweep.md, commit 4edb78d, before the leaves were drawn) moved SLEEP's fall over one period in 0.5 ns steps at ss, fs and sf and found every fall at least t_WS before an edge served at that edge, every later fall served at the next edge or the first, and no wrong bit.
 
 ## Figures
 
-Every figure below comes from the clean-clone CI run of 2026-12-26 on commit eac17ef. "Schematic, extracted column" means that every block is simulated from its schematic except the drawn column, which is Magic's extraction with capacitance. Mismatch rows give the worst sample of each corner.
+Every figure below comes from the clean-clone CI run of 2026-12-26 on commit 3e3f865. "Extracted leaves" means that the column, the row decoder, the timer, the sleep footer and the VREF decoupling are Magic's extractions with capacitance, the logic is the stock flow's routed netlist and the kit's standard cells are their SPICE netlists. Mismatch rows give the worst sample of each corner. The sleep and idle currents and VVSS are taken from DC solutions with gmin at 1e-15 S, the idle current with the macro awake and held in reset with the clock stopped (runs/2026-12-26-small-currents.md).
 
 | Figure | Limit | tt | ss | ff | sf | fs | View |
 |---|---|---:|---:|---:|---:|---:|---|
-| Wrong bits over the proof | 0 | 0 | 0 | 0 | 0 | 0 | schematic, extracted column |
-| Wake to read, worst permitted release (ns) | at most 20 | 16.75 | 18.48 | 16.24 | 17.45 | 17.34 | schematic, extracted column |
-| Wake to read, release exactly t_WS before the edge (ns) |  | 6.66 | 8.30 | 6.09 | 7.37 | 7.34 | schematic, extracted column |
-| Read access, CLK to Q (ns) | at most 5 |  | 4.21 at -40 C, 4.06 at 100 C |  |  |  | schematic, extracted column |
-| Read margin, worst of 10 mismatch samples (mV) | at least 120 | 334 | 341 | 331 | 328 | 334 | schematic, extracted column |
+| Wrong bits over the proof | 0 | 0 | 0 | 0 | 0 | 0 | extracted leaves |
+| Wake to read, worst permitted release (ns) | at most 20 | 17.02 | 19.24 | 16.40 | 17.89 | 17.67 | extracted leaves |
+| Wake to read, release exactly t_WS before the edge (ns) |  | 7.02 | 9.03 | 6.32 | 7.81 | 7.67 | extracted leaves |
+| Read access, CLK to Q (ns) | at most 5 |  | 4.75 at -40 C, 4.51 at 100 C |  |  |  | extracted leaves |
+| Read margin, worst of 10 mismatch samples (mV) | at least 120 | 329 | 311 | 324 | 322 | 333 | extracted leaves |
 | Read margin of the column alone, worst of 10 samples (mV) | at least 120 | 335 | 332 | 362 | 346 | 338 | extracted column |
-| Hold SNM, worst of 20 mismatch samples (mV) | at least 120 | 601 | 445 | 560 | 458 | 252 | schematic test cell, VVSS from the macro |
-| Sleep current (nA) | at most 8000 at ff | 9.2 | 11.1 | 93.2 | 24.2 | 42.8 | schematic, extracted column |
-| Awake idle current, clock stopped (nA) |  | 49.3 | 100.9 | 157.8 | 99.9 | 57.1 | schematic, extracted column |
-| Sleep over idle current (%) | at most 25 (stretch) | 18.7 | 11.0 | 59.1 | 24.3 | 74.9 | schematic, extracted column |
-| VVSS asleep (mV) |  | 263 | 242 | 377 | 259 | 476 | schematic, extracted column |
-| Active power, reads and writes at 100 MHz (mW) | at most 1 | 0.546 |  |  |  |  | schematic, extracted column |
-| VREF kick, sixteen sense amplifiers (mV) | at most 30 | 17.4 | 12.0 | 24.1 | 15.6 | 14.3 | schematic |
-| Read-1 threshold, least RBL above VREF read as 1 (mV) |  | 78 | 70 | 91 | 76 | 64 | schematic |
-| Model read access (ns) |  | 2.60 | 4.21 | 2.08 | 3.37 | 3.36 | model |
-| Model against transistors, read access (%) | at most 15 | 1.16 | 0.11 | 1.72 | 0.01 | 0.04 | model, schematic with extracted column |
-| Model wake to read, release t_WS before the edge (ns) |  | 6.60 | 8.21 | 6.08 | 7.37 | 7.36 | model |
-| Model sleep current (nA) |  | 4.9 | 3.5 | 94.1 | 20.6 | 44.8 | model |
+| Hold SNM, worst of 20 mismatch samples (mV) | at least 120 | 589 | 438 | 566 | 443 | 323 | schematic test cell, VVSS from the macro |
+| Sleep current (nA) | at most 8000 at ff | 0.83 | 0.17 | 82.9 | 15.5 | 46.5 | extracted leaves |
+| Awake idle current, in reset, clock stopped (nA) |  | 1.62 | 0.34 | 164.5 | 38.5 | 77.7 | extracted leaves |
+| Sleep over idle current (%) | at most 25 (stretch) | 51.0 | 49.6 | 50.4 | 40.1 | 59.9 | extracted leaves |
+| VVSS asleep (mV) |  | 280.5 | 336.7 | 378.7 | 261.2 | 478.0 | extracted leaves |
+| Active power, reads and writes at 100 MHz (mW) | at most 1 | 0.619 |  |  |  |  | extracted leaves |
+| VREF kick, sixteen sense amplifiers (mV) | at most 30 | 15.3 | 10.5 | 21.0 | 13.6 | 12.5 | schematic sense amplifiers, extracted decoupling |
+| Read-1 threshold, least RBL above VREF read as 1 (mV) |  | 78 | 70 | 92 | 77 | 65 | schematic sense amplifiers, extracted decoupling |
+| Model read access (ns) |  | 3.00 | 4.70 | 2.34 | 3.68 | 3.61 | model |
+| Model against transistors, read access (%) | at most 15 | 0.42 | 0.97 | 0.27 | 0.54 | 0.77 | model, extracted leaves |
+| Model wake to read, release t_WS before the edge (ns) |  | 7.00 | 8.70 | 6.34 | 7.68 | 7.61 | model |
+| Model sleep current (nA) |  | 0.81 | 0.18 | 82.8 | 15.5 | 46.5 | model |
 
-The sleep and idle currents below 100 nA (tt, ss, sf and fs) are averages over a transient and lie within its numerical error. At ss the idle average was -66 nA in the CI run on 92b101e and 101 nA in the next, and with a 10 ns step limit in place of 1 ns the deck of the first gives 3.4 nA asleep and 265 nA idle (runs/2026-12-26-idle-window.md). At those corners the sleep over idle ratio is not a valid figure, and the model's sleep current, taken from operating points of each block, is the better estimate of the retention current. At ff the two step limits give 92.7 and 94.0 nA asleep.
+The leaves, each signed off alone in the same run:
+
+| Leaf | Size (um) | Row | Limit | tt | ss | ff | sf | fs | View |
+|---|---|---|---|---:|---:|---:|---:|---:|---|
+| Row decoder | 24.71 x 85.93 | RDEN to the selected RWL at 90 %, sixteen columns' wordline (ns) | at most 0.6 | 0.336 | 0.552 | 0.276 | 0.433 | 0.370 | extracted |
+| Timer | 31.06 x 27.06 | CLK to CLKD against flow/constraint.sdc, worse edge (%) | within 5 |  | 1.39 | 1.43 |  |  | extracted, kit cells extracted |
+| Sleep footer | 3.95 x 16.75 | FOOTER_ON to VVSS below 50 mV from 476 mV, the array's 1.83 pF (ns) | at most 1.0 | 0.448 | 0.587 | 0.395 | 0.553 | 0.627 | extracted |
+| VREF decoupling | 47.0 x 47.0 | capacitance at VREF, small signal (pF) | at least 3.0 | 3.76 | 4.20 | 3.33 | 3.76 | 3.76 | extracted |
 
 The logic and its flow, from the same run:
 
@@ -75,17 +82,17 @@ The logic and its flow, from the same run:
 | Outputs of the logic unknown after reset, Icarus | 0 | 0 | RTL |
 | Routing violations, stock OpenROAD flow | 0 | 0 | routed logic |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.000 ns | routed logic |
-| Worst hold slack, same corners | at least 0 ns | 0.046 ns | routed logic |
+| Worst hold slack, same corners | at least 0 ns | 0.048 ns | routed logic |
 
-The setup slack is 0.000 ns because the wake latch borrows time from the clock's low phase when WAKE_DONE arrives late, 0.8 ns before the edge at ss. The borrow has 0.39 ns to spare, and the next worst paths, from the wake latch to the clock gates and from the address registers to the decoder against RDEN, have 0.121 and 0.130 ns. The hold slack's path is WE into its request latch at the fast corner. The logic has no clock tree. One kit clkbuf_16 clocks every register and latch and, through CLKT, the timer, so CLKD lags the registers' own clock, and the transistor benches simulate the routed netlist.
+The setup slack is 0.000 ns because the wake latch borrows time from the clock's low phase when WAKE_DONE arrives late, 0.9 ns before the edge at ss. The borrow has 0.53 ns to spare, and the next worst path, from the address registers to the decoder against RDEN, has 0.099 ns. The hold slack's path is WE into its request latch at the fast corner. The logic has no clock tree. One kit clkbuf_16 clocks every register and latch and, through CLKT, the timer, so CLKD lags the registers' own clock, and the transistor benches simulate the routed netlist. flow/constraint.sdc takes the timer's and predecode's delays from the drawn timer and decoder (`make flow-delays`).
 
 ## Curves
 
-A read of a 0 at ss, 1.62 V, -40 C on the extracted column. SE fires once RBL has swung well below VREF, and Q follows about a nanosecond later.
+A read of a 0 at ss, 1.62 V, -40 C, every leaf extracted. SE fires once RBL has swung well below VREF, and Q follows about a nanosecond later.
 
 ![Read at ss](read_ss.png)
 
-Wake from the DC solution of the sleeping macro at ss. SLEEP falls exactly t_WS before the edge, FOOTER_ON rises at once, VVSS discharges, WAKE_DONE rises and the edge serves the read, with READY rising at it.
+Wake from the DC solution of the sleeping macro at ss, from the wake bench, which integrates by Gear (`make wake-trace`, runs/2026-12-26-wake-method.md). SLEEP falls t_WS before the edge, FOOTER_ON rises at once, VVSS discharges, WAKE_DONE rises and the edge serves the read, with READY rising at it. READY's dip before its edge is the output stage's feedthrough.
 
 ![Wake at ss](wake.png)
 
@@ -93,15 +100,17 @@ The hold butterfly of the worst mismatch sample, with the cell's VVSS at the sle
 
 ![Hold butterfly](butterfly.png)
 
-Sleep current by corner (whole macro) and by block. The split by block is from runs/2026-12-25-sleep-by-block.md, on the logic before the clock root and the wake latch, because the rerun on the present logic did not finish.
+Sleep current by corner (whole macro) and by block. The split by block is from runs/2026-12-26-sleep-by-block.md, with every block on a supply of its own and from its schematic.
 
 ![Sleep current](sleep_current.png)
 
-The drawn bit column, on its side in two halves: the sense amplifier at the top left, the sixteen cells in the middle and the write driver at the bottom right.
+The drawn bit column, on its side in two halves: the sense amplifier at the top left, the sixteen cells in the middle and the write driver at the bottom right. Then the other drawn leaves, left to right the row decoder, the timer, the sleep footer and the VREF decoupling.
 
 ![The drawn bit column](column_layout.png)
 
-The curves are written by benches/datasheet_plots.py (`make datasheet-plots`) from the run folders of the macro sign-off in the clean-clone CI run on eac17ef and from the sleep-by-block record; the column's picture by layout/picture.py.
+![The drawn leaves](leaves_layout.png)
+
+The curves are written by benches/datasheet_plots.py (`make datasheet-plots`) from the run folders of the macro sign-off in the clean-clone CI run on 3e3f865, from the wake bench and from the sleep-by-block record; the layout pictures by layout/picture.py.
 
 ## Feedback and start-up
 
