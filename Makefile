@@ -66,20 +66,23 @@ signoff: all
 
 # what CI runs: a clean build, committed netlists and benches reproduced, tests, sign-off of
 # the drawn column and leaves and then of the macro. At most six simulations go at once because
-# a whole-macro run takes about 3 GB. The tables and the logic's flow build side by side, and the
-# tests and the leaves' sign-offs run beside the column's, three, one and two simulations at once.
+# a whole-macro run takes about 3 GB. The logic's flow runs on one core from the start, and the
+# tables, sizes and layout build beside it. The column's and the leaves' sign-offs start as soon
+# as the layout is built, three, two and one simulations at once, and the tests, some of which
+# read the routed logic, as soon as the flow is done.
 check:
 	rm -rf build
-	$(MAKE) -j2 tables logic
-	$(MAKE) all
-	git diff --exit-code -- blocks benches
-	test -z "$$(git status --porcelain -- blocks benches)"
-	python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) logic & logic=$$!; trap 'kill $$logic 2>/dev/null' EXIT; \
+	$(MAKE) tables sizes netlists benches layout || exit 1; \
+	git diff --exit-code -- blocks benches || exit 1; \
+	test -z "$$(git status --porcelain -- blocks benches)" || exit 1; \
 	(for leaf in row_decoder sleep_footer vref_decap; do signoff run -j 1 signoff/$$leaf.toml > build/signoff-$$leaf.log 2>&1; done) & leaves=$$!; \
 	signoff run -j 2 signoff/timer.toml > build/signoff-timer.log 2>&1 & timer=$$!; \
-	signoff run -j 3 signoff/column.toml | tee build/signoff-column.log; \
-	wait $$leaves $$timer; for leaf in $(LEAF_CONFIGS); do cat build/signoff-$$leaf.log; done; \
-	wait $$tests; status=$$?; cat build/pytest.log; exit $$status
+	signoff run -j 3 signoff/column.toml > build/signoff-column.log 2>&1 & column=$$!; \
+	wait $$logic || exit 1; \
+	python3 -m pytest -q tests > build/pytest.log 2>&1; status=$$?; \
+	wait $$leaves $$timer $$column; for log in column $(LEAF_CONFIGS); do cat build/signoff-$$log.log; done; \
+	cat build/pytest.log; exit $$status
 	signoff run -j 6 signoff/smidge8t.toml | tee build/signoff.log
 	cat signoff/pending
 	tail -n 1 build/signoff-column.log | grep -Eq '^SIGNOFF (PASS|OPEN)'

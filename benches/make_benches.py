@@ -22,7 +22,7 @@ def deck(title, body, control, flops=True):
     return "\n".join(lines) + "\n"
 
 
-def awake_start():
+def awake_start(release=3e-9, lead=5e-9):
     """Reset released before the first edge, which sets AWAKE.
 
     SLEEP is low from the start, so the footer is on. The read bench starts from the
@@ -32,8 +32,8 @@ def awake_start():
     point at ss.
     """
     stimulus = Stimulus(start={"SLEEP": 0, "RST_N": 0})
-    stimulus.set("RST_N", 1, 3e-9)
-    stimulus.idle(5e-9)
+    stimulus.set("RST_N", 1, release)
+    stimulus.idle(lead)
     stimulus.cycle()
     return stimulus
 
@@ -48,12 +48,20 @@ def read_pattern(word):
     return 0xFFFF if word == READ_ONE_WORD else 0x0000
 
 
+# The read starts from an operating point, so the edge that sets AWAKE can come 6 ns in, and the
+# run stops 7.5 ns after the last edge, well past the latch. A 100 ps step cap holds the access
+# figure within a few hundredths of a nanosecond of a 50 ps cap, so every quiet nanosecond costs
+# ten steps.
+READ_RELEASE = 0.5e-9
+READ_LEAD = 1e-9
+READ_TAIL = 7.5e-9
+
+
 def read_bench():
-    stimulus = awake_start()
+    stimulus = awake_start(READ_RELEASE, READ_LEAD)
     rise_zero = stimulus.cycle(read=True, address=READ_ZERO_WORD)
     rise_one = stimulus.cycle(read=True, address=READ_ONE_WORD)
-    stimulus.idle(PERIOD / 2)
-    stop = stimulus.time
+    stop = rise_one + READ_TAIL
 
     nodes = ["v(vdd)", "v(clk)", "v(vref)", "v(xdut.se)"] + [f"v(q_{c})" for c in range(BITS)]
     nodes += [f"v(xdut.rbl_{c})" for c in range(BITS)]
@@ -71,7 +79,7 @@ def read_bench():
         for column in range(BITS):
             edge = "rise" if bit(value, column) else "fall"
             control.append(f"meas tran q{column}_{label} when v(q_{column})=half {edge}=1 "
-                           f"from={seconds(rise)} to={seconds(rise + PERIOD)}")
+                           f"from={seconds(rise)} to={seconds(min(rise + PERIOD, stop))}")
             control.append(f"let delay = q{column}_{label} - clk_{label}")
             control += ["if delay gt access", "  let access = delay", "end"]
             control.append(f"meas tran rbl{column}_{label} find v(xdut.rbl_{column}) at=$&se_{label}")

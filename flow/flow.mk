@@ -10,7 +10,7 @@ FLOW_SOURCES := flow/config.mk flow/constraint.sdc flow/keep_cells.tcl flow/pre_
 flow: $(LOGIC_SPICE)
 
 $(FLOW_CDL): $(LOGIC_NETLIST) $(FLOW_SOURCES)
-	python3 flow/run.py
+	python3 flow/run.py --fresh
 
 # The transistor benches simulate the routed logic, so this rule takes the place of the one
 # that types the unrouted Yosys netlist out.

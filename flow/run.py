@@ -2,6 +2,7 @@
 """Routes smidge8t_ctrl with the stock OpenROAD flow and prints its violations and worst slacks."""
 
 import argparse
+import hashlib
 import json
 import math
 import os
@@ -19,6 +20,9 @@ NETLIST = ROOT / "build" / "logic" / "smidge8t_ctrl.v"
 DESIGN = "smidge8t_ctrl"
 PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
+INPUTS = [NETLIST] + [FLOW / name for name in ("config.mk", "constraint.sdc", "keep_cells.tcl", "pre_cts.tcl",
+                                               "post_cts.tcl", "timing.tcl", "run.py")]
+STAMP = WORK / "inputs.sha256"
 
 ROUTE_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
 SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.M)
@@ -86,26 +90,56 @@ def orfs(*targets, log, **variables):
         raise FlowError(f"{' '.join(targets)} failed, see {log}")
 
 
-def run():
+def fingerprint(paths=None):
+    """SHA-256 over the flow's inputs and the flow's and kit's locations."""
+    digest = hashlib.sha256()
+    for path in paths or INPUTS:
+        try:
+            digest.update(Path(path).read_bytes())
+        except FileNotFoundError:
+            raise FlowError(f"{path} not found") from None
+    for name in ("FLOW_HOME", "PDK_ROOT"):
+        digest.update(os.environ.get(name, "").encode())
+    return digest.hexdigest()
+
+
+def current(stamp, inputs):
+    """True when the last complete run was made from exactly these inputs."""
+    return stamp.is_file() and stamp.read_text().strip() == inputs
+
+
+def reports(logs):
+    slacks = {corner: worst_slacks(logs / f"timing_{corner}.log") for corner in CORNERS}
+    return route_violations(logs / "5_2_route.json"), slacks
+
+
+def run(fresh=False):
     if not NETLIST.is_file():
         raise FlowError(f"{NETLIST} not found, run make logic first")
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
     results = WORK / "results" / PLATFORM / DESIGN / "base"
     logs = WORK / "logs" / PLATFORM / DESIGN / "base"
+    inputs = fingerprint()
+
+    # The build has already routed and timed these very inputs, so the sign-off's run reads
+    # that run's reports again rather than routing the same block a second time.
+    if not fresh and current(STAMP, inputs) and (results / "6_final.cdl").is_file():
+        print(f"build/flow was routed and timed from these inputs ({inputs[:12]}), its reports are read again")
+        return reports(logs) + (False,)
+
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
 
     orfs("finish", log=WORK / "finish.log")
     orfs(str(results / "6_final.cdl"), log=WORK / "cdl.log")
 
-    slacks = {}
     for corner in CORNERS:
         stem = f"timing_{corner}"
         orfs("run", log=WORK / f"{stem}.make.log", RUN_SCRIPT=FLOW / "timing.tcl", RUN_LOG_NAME_STEM=stem,
              FLOW_CORNER=corner)
-        slacks[corner] = worst_slacks(logs / f"{stem}.log")
 
-    violations = route_violations(logs / "5_2_route.json")
-    return violations, slacks
+    found = reports(logs)
+    STAMP.write_text(inputs + "\n")
+    return found + (True,)
 
 
 def figures(violations, slacks):
@@ -121,17 +155,19 @@ def figures(violations, slacks):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--fresh", action="store_true", help="route again even when build/flow is current")
+    options = parser.parse_args(argv)
     start = time.monotonic()
     try:
-        violations, slacks = run()
+        violations, slacks, routed = run(options.fresh)
         results = figures(violations, slacks)
     except FlowError as error:
         print(f"run.py: error: {error}", file=sys.stderr)
         return 1
     for corner, slack in slacks.items():
         print(f"{corner} corner: setup slack {slack['setup']:.3f} ns, hold slack {slack['hold']:.3f} ns")
-    print(f"flow and timing took {time.monotonic() - start:.0f} s")
+    if routed:
+        print(f"flow and timing took {time.monotonic() - start:.0f} s")
     print(f"violations = {results['violations']}")
     print(f"setup_slack_ns = {results['setup_slack_ns']:.3f}")
     print(f"hold_slack_ns = {results['hold_slack_ns']:.3f}")
