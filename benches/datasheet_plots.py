@@ -64,9 +64,24 @@ def block_table(markdown, section):
     return table
 
 
+def rising_edges(time, trace):
+    """Times at which a trace crosses half of its swing upward, interpolated."""
+    half = (trace.min() + trace.max()) / 2
+    index = np.nonzero((trace[:-1] < half) & (trace[1:] >= half))[0]
+    return time[index] + (half - trace[index]) * (time[index + 1] - time[index]) / (trace[index + 1] - trace[index])
+
+
+def read_window(time, clock):
+    """From 2 ns before the first read's edge to 8 ns after it. The first edge sets AWAKE."""
+    edges = rising_edges(time, clock)
+    if len(edges) < 2:
+        raise ValueError(f"the read trace has {len(edges)} rising clock edges, the read of a 0 needs two")
+    return (time > edges[1] - 2e-9) & (time < edges[1] + 8e-9)
+
+
 def plot_read(spec, out, plt):
     time, traces = read_traces(spec / "read/ss_temp_-40/read_trace.txt", ["CLK", "SE", "RBL0", "VREF", "Q0"])
-    keep = (time > 18e-9) & (time < 28e-9)
+    keep = read_window(time, traces["CLK"])
     fig, axis = plt.subplots(figsize=(6, 3.2))
     for name, trace in traces.items():
         axis.plot(time[keep] * 1e9, trace[keep], label=name)

@@ -272,3 +272,5 @@ The first clean-clone run with every leaf extracted took 49.0 minutes on 3e3f865
 - The read bench starts from the operating point of the awake macro in reset, with the pattern and latches pinned, in place of a power-up from initial conditions that took 9 of its 53 s of transient. The read access at ss moved by 7 ps.
 - The proof's step cap went from 1 to 2 ns, which takes 500 of its 10,300 steps out of the stopped-clock microsecond, with every figure of the proof at tt unchanged.
 - The leaves' sign-offs run side by side with the column's.
+
+These took the run on e39bb02 to 48.8 minutes, no shorter, because the machine ran slower that day. Three more followed on 7620d2b (runs/2026-12-26-ci-time.md). The read stops 7.5 ns after its last edge and sets AWAKE at 6 ns, 14 % fewer steps with the same figures. The flow bench reads the build's flow run when its inputs are unchanged, where it had routed the logic a second time alone at the end. The leaves' sign-offs start while the logic is still routed. That run also took 48.8 minutes, with the runs slower again. Two more were tried and dropped, because they moved figures: a read step cap over 100 ps (up to 0.24 ns of access) and a coarser hold sweep (up to 24 mV of margin). The macro's benches hold about 247 CPU minutes, which six slots cannot finish in under 41 minutes, and 51 of them are the kit's device expansion. So CI stays over 45 minutes on this machine without dropping a row, corner, sample or pattern, and the miss is listed in signoff/pending.

@@ -229,8 +229,8 @@ The plan to draw the rest of the macro was reviewed before any leaf was drawn. D
    * - D2
      - Four extracted leaves and their checks push CI past 45 minutes.
      - high
-     - One proof run and one read run with every leaf extracted were timed before landing (the README's CI section). The leaves' sign-offs run one simulation at a time beside the column's, and the sleep bench's CPU was halved by DC solutions. No row, corner or sample was dropped.
-     - The README's CI section, from the clean-clone run.
+     - One proof run and one read run with every leaf extracted were timed before landing (the README's CI section). The leaves' sign-offs start while the logic is routed, the flow bench reads the build's flow run, the read stops once its last read is latched, and the sleep bench's CPU was halved by DC solutions. No row, corner or sample was dropped. CI still takes 48.8 minutes, because the macro's benches hold about 247 CPU minutes for six slots, and the miss is listed in signoff/pending.
+     - The README's CI section, from the clean-clone run on 7620d2b, and runs/2026-12-26-ci-time.md.
    * - D3
      - The timer's row would leave out the clock root that the constraint includes.
      - high

@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from benches.datasheet_plots import block_table, figure, read_traces, worst_sample
+from benches.datasheet_plots import block_table, figure, read_traces, read_window, rising_edges, worst_sample
 
 RECORD = """# Sleep current by block
 
@@ -67,3 +68,31 @@ def test_block_table_reads_the_named_section(tmp_path):
     assert block_table(path, "Before") == {"array": {"ff": 1103.0}}
     with pytest.raises(ValueError):
         block_table(path, "During")
+
+
+def clock(edges, stop=40e-9, step=0.05e-9, vdd=1.8):
+    """A clock trace high for 5 ns from each edge, with 100 ps ramps."""
+    time = np.arange(0, stop, step)
+    level = np.zeros_like(time)
+    for edge in edges:
+        level = np.maximum(level, np.clip((time - edge) / 0.1e-9, 0, 1) * np.clip((edge + 5e-9 - time) / 0.1e-9 + 1, 0, 1))
+    return time, level * vdd
+
+
+def test_rising_edges_at_half_swing():
+    time, trace = clock([6e-9, 16e-9, 26e-9])
+    assert rising_edges(time, trace) == pytest.approx([6.05e-9, 16.05e-9, 26.05e-9], abs=2e-12)
+
+
+@pytest.mark.parametrize("edges", [(6e-9, 16e-9, 26e-9), (10e-9, 20e-9, 30e-9)])
+def test_read_window_follows_the_second_edge(edges):
+    time, trace = clock(edges)
+    kept = time[read_window(time, trace)]
+    assert kept.min() == pytest.approx(edges[1] + 0.05e-9 - 2e-9, abs=0.06e-9)
+    assert kept.max() == pytest.approx(edges[1] + 0.05e-9 + 8e-9, abs=0.06e-9)
+
+
+def test_read_window_needs_two_edges():
+    time, trace = clock([6e-9])
+    with pytest.raises(ValueError):
+        read_window(time, trace)

@@ -40,15 +40,15 @@ The analog part of the macro is drawn (layout/, gdstk): the bit column (sixteen 
 | function_tt, wrong bits over the proof | 0 bits | 0 | tt | extracted leaves | met |
 | function, the same at every corner | 0 bits | 0 | all five | extracted leaves | met |
 | wake_to_read, worst permitted release | at most 20 ns | 19.24 ns | ss | extracted leaves | met |
-| read_access, CLK to Q | at most 5 ns | 4.75 ns | ss, -40 C (4.51 ns at 100 C) | extracted leaves | met |
-| read_margin, 10 mismatch samples a corner | at least 120 mV | 311 mV | ss, sample 7 | extracted leaves | met |
+| read_access, CLK to Q | at most 5 ns | 4.74 ns | ss, -40 C (4.51 ns at 100 C) | extracted leaves | met |
+| read_margin, 10 mismatch samples a corner | at least 120 mV | 305 mV | ss, sample 7 | extracted leaves | met |
 | column_read_margin, the column alone, 10 samples | at least 120 mV | 335 mV | tt, sample 6 | extracted column | met |
 | column_read_margin_corners (own row), 10 samples a corner | at least 120 mV | 332 mV | ss, sample 7 | extracted column | met |
-| hold_margin, 20 mismatch samples a corner | at least 120 mV | 323 mV | fs, sample 15 | schematic test cell, VVSS from the macro with extracted leaves | met |
+| hold_margin, 20 mismatch samples a corner | at least 120 mV | 325 mV | fs, sample 12 | schematic test cell, VVSS from the macro with extracted leaves | met |
 | sleep_current | at most 8 uA | 0.083 uA | ff | extracted leaves, gmin 1e-15 S | met |
 | active_power | at most 1 mW | 0.619 mW | tt | extracted leaves | met |
 | vref_kick (own row), sixteen sense amplifiers | at most 30 mV | 21.0 mV | ff | schematic sense amplifiers, extracted decoupling | met |
-| model_access, model against transistors | within 15 % | 0.97 % | ss | model, extracted leaves | met |
+| model_access, model against transistors | within 15 % | 0.83 % | ss | model, extracted leaves | met |
 | decoder rwl_rise (own row), RDEN to RWL at 90 % | at most 0.6 ns | 0.552 ns | ss | extracted decoder | met |
 | timer clkd_error (own row), CLK to CLKD against the constraint | within 5 % | 1.43 % | ff (1.39 % at ss) | extracted timer and kit cells | met |
 | footer settle (own row), FOOTER_ON to VVSS below 50 mV | at most 1.0 ns | 0.627 ns | fs | extracted footer | met |
@@ -61,7 +61,7 @@ The analog part of the macro is drawn (layout/, gdstk): the bit column (sixteen 
 | wake_to_read_fast (stretch) | at most 10 ns | 19.24 ns | ss | extracted leaves | missed |
 | sleep_ratio (stretch) | at most 25 % | 59.9 % at fs (40.1 to 59.9 % over the corners) | fs | extracted leaves, gmin 1e-15 S | missed |
 
-The figures are from the clean-clone `.ci/run` of 2026-12-26 on commit 3e3f865, in which the sign-offs of the macro, the column and the four leaves all ended SIGNOFF PASS. doc/datasheet.md gives every figure at every corner. "Extracted leaves" means that the column, the row decoder, the timer, the footer and the VREF decoupling are Magic's extractions with capacitance, the logic is the routed netlist of the stock OpenROAD flow, and the kit's standard cells are their SPICE netlists. No probe, pin switch or `.ic` of a macro bench lands inside the decoder, timer, footer or decoupling, and those inside the column use its flat names. The three planted faults of the macro failed their rows as they should: a length slip in the read wordline driver and one in the sense-enable chain, both drawn as the patched netlist says (read_access), and the clock gates without the wake latch (logic_bench). A fourth, FOOTER_ON without its asynchronous term, runs outside CI (`make footer-fault`, runs/2026-12-26-footer-fault.md, commit 053b34c).
+The figures are from the clean-clone `.ci/run` of 2026-12-26 on commit 7620d2b, in which the sign-offs of the macro, the column and the four leaves all ended SIGNOFF PASS. doc/datasheet.md gives every figure at every corner. "Extracted leaves" means that the column, the row decoder, the timer, the footer and the VREF decoupling are Magic's extractions with capacitance, the logic is the routed netlist of the stock OpenROAD flow, and the kit's standard cells are their SPICE netlists. No probe, pin switch or `.ic` of a macro bench lands inside the decoder, timer, footer or decoupling, and those inside the column use its flat names. The three planted faults of the macro failed their rows as they should: a length slip in the read wordline driver and one in the sense-enable chain, both drawn as the patched netlist says (read_access), and the clock gates without the wake latch (logic_bench). A fourth, FOOTER_ON without its asynchronous term, runs outside CI (`make footer-fault`, runs/2026-12-26-footer-fault.md, commit 053b34c).
 
 Drawing the leaves cost the read access 0.54 ns at ss. The wordline drivers, the predecode and the timer's chains were sized again for their drawn wire (doc/design_notes.rst), and CLKD, which replicates the address registers' clock-to-output and the predecode, now lags CLK by 1.29 ns at ss with the clock root included, against 1.07 ns before. flow/constraint.sdc is simulated on the drawn timer and decoder, and the timer's own row holds it within 1.4 %. The flow's setup slack is 0.000 ns because the wake latch borrows time from the clock's low phase when WAKE_DONE arrives late. The borrow has 0.53 ns to spare at ss, and the next worst path, from the address registers to the decoder against RDEN, has 0.099 ns.
 
@@ -116,19 +116,19 @@ Synchronous inputs are set up before the rising edge. SLEEP's fall has a mandato
 
 ## CI time
 
-CI builds the tables side by side with the logic (Yosys, then the stock OpenROAD flow, about 2 minutes on one core), then the sizes and the column's layout, runs the Python tests beside the drawn column's sign-off and then signs off the macro with `signoff run -j 6`. At most six simulations run at once, because every whole-macro run holds about 3.4 GB. The clean-clone `.ci/run` of 2026-12-26 on commit eac17ef (8 cores, `../shared` beside the clone, empty HOME) took 42.5 minutes, within the 45 minutes that this stage aims at but over the 30 minutes that CI aims at. The build, the tests and the column's sign-off took 3.6 minutes, the macro's benches 37.6 minutes and its three planted faults 73 s. A second clean-clone run, on 053b34c, which changes only the docs, took 41.6 minutes with every figure the same. The same design without the solver options below took 44.5 minutes on eef5035, 45.8 minutes in its landing and 47.3 minutes in a rerun, so this machine's speed moves the total by a few minutes. The macro's benches, with each run's time taken from its own run folder while six ran at once:
+CI routes the logic with the stock OpenROAD flow on one core from its start (about 3.3 minutes) and builds the tables, sizes and layout beside it. The sign-offs of the drawn column and of the four leaves start as soon as the layout exists, three, two and one simulations at once, and the Python tests as soon as the routed logic exists. Then the macro is signed off with `signoff run -j 6`. At most six simulations run at once, because every whole-macro run holds about 3.3 GB. The flow bench of the macro's sign-off reads the reports of the build's flow run when the routed netlist and every flow file are the ones that run was made from, and routes again otherwise.
+
+The clean-clone `.ci/run` of 2026-12-26 on commit 7620d2b (8 cores, `../shared` beside the clone, empty HOME) passed in 48.8 minutes, over the 45 minutes that this stage allows and the 30 minutes that CI aims at. The build, tests and leaves took 4.7 minutes, the macro's benches 41.7 minutes and its three planted faults 80 s. The run on e39bb02, before the read was shortened, the flow bench read the build's run and the build was reordered, also took 48.8 minutes, and the first run with every leaf extracted, on 3e3f865, took 49.0 minutes. The macro's benches in the run on 7620d2b, with each run's time taken from its own run folder while six ran at once:
 
 | Bench | Runs | Minutes in all | One run |
 |---|---:|---:|---|
-| proof | 5 | 92.8 | 16.8 to 20.5 min |
-| read | 52 | 55.2 | 56 to 75 s |
-| hold | 100 | 52.3 | 27 to 50 s |
-| model | 5 | 8.5 | 98 to 107 s |
-| sleep | 5 | 4.8 | 50 to 62 s |
-| sense | 5 | 3.5 | 38 to 49 s |
-| power | 1 | 2.9 | 172 s |
-| flow | 1 | 2.4 | 142 s |
-| logic, reset | 1 each | under 0.1 | |
+| proof | 5 | 111.4 | 20.2 to 25.5 min |
+| read | 52 | 62.9 | 61 to 86 s |
+| hold | 100 | 52.4 | 25 to 53 s |
+| model | 5 | 9.8 | 113 to 121 s |
+| sense | 5 | 4.8 | 48 to 66 s |
+| power | 1 | 3.3 | 200 s |
+| sleep | 5 | 2.7 | 30 to 37 s |
+| flow, logic, reset | 1 each | under 0.1 | |
 
-About 18 s of every whole-macro run goes to expanding the kit's transistor subcircuits, and about 70 % of its transient to evaluating the devices. The proof and read decks let ngspice bypass devices whose terminals have not moved, and the hold deck integrates by Gear, which the trials in runs/2026-12-26-solver-options.md chose. What else was tried to shorten CI is in doc/design_notes.rst.
-
+Alone on the machine, a proof run at tt took 1102 s of CPU and a read run at ss about 59 s, both with every leaf extracted. About 18 s of every whole-macro run goes to expanding the kit's transistor subcircuits (3.3 GB), with or without mismatch, so the 170 whole-macro runs spend about 51 CPU minutes before any analysis. The macro's benches hold about 247 CPU minutes, which six slots cannot finish in less than 41 minutes, so CI stays over 45 minutes on this machine. The proof, read, hold and sense decks let ngspice bypass devices whose terminals have not moved, and the hold deck integrates by Gear (runs/2026-12-26-solver-options.md). The trials against CI time that were kept and those that were not, among them larger step caps on the read and the hold sweep, which moved the access by up to 0.24 ns and the hold margin by up to 24 mV, are in runs/2026-12-26-ci-time.md and doc/design_notes.rst. The miss stands in signoff/pending as `ci_time`.

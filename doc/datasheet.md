@@ -34,34 +34,34 @@ Wake starts without a clock. FOOTER_ON is the OR of AWAKE and SLEEP low, so the 
 | Clock | 100 MHz | from outside |
 | Synchronous inputs | set up before the rising edge | the benches change them at the falling edge |
 | t_WS, SLEEP fall to the serving edge | at least 4 ns | a later fall is served one edge later |
-| Read access, CLK to Q | 4.75 ns at -40 C, 4.51 ns at 100 C | ss, 1.62 V, extracted leaves |
+| Read access, CLK to Q | 4.74 ns at -40 C, 4.51 ns at 100 C | ss, 1.62 V, extracted leaves |
 | Wake to read, release exactly t_WS before the edge | 6.32 to 9.03 ns | over the five corners |
 | Wake to read, worst permitted release | 16.40 to 19.24 ns | over the five corners, at most 20 ns |
 
-The access and wake figures are from the clean-clone CI run on 3e3f865 (every drawn leaf extracted). A release just too late for an edge waits one clock period more, so the worst permitted wake-to-read is one period plus t_WS plus the read access. The release sweep (runs/2026-12-26-release-sweep.md, commit 4edb78d, before the leaves were drawn) moved SLEEP's fall over one period in 0.5 ns steps at ss, fs and sf and found every fall at least t_WS before an edge served at that edge, every later fall served at the next edge or the first, and no wrong bit.
+The access and wake figures are from the clean-clone CI run on 7620d2b (every drawn leaf extracted). A release just too late for an edge waits one clock period more, so the worst permitted wake-to-read is one period plus t_WS plus the read access. The release sweep (runs/2026-12-26-release-sweep.md, commit 4edb78d, before the leaves were drawn) moved SLEEP's fall over one period in 0.5 ns steps at ss, fs and sf and found every fall at least t_WS before an edge served at that edge, every later fall served at the next edge or the first, and no wrong bit.
 
 ## Figures
 
-Every figure below comes from the clean-clone CI run of 2026-12-26 on commit 3e3f865. "Extracted leaves" means that the column, the row decoder, the timer, the sleep footer and the VREF decoupling are Magic's extractions with capacitance, the logic is the stock flow's routed netlist and the kit's standard cells are their SPICE netlists. Mismatch rows give the worst sample of each corner. The sleep and idle currents and VVSS are taken from DC solutions with gmin at 1e-15 S, the idle current with the macro awake and held in reset with the clock stopped (runs/2026-12-26-small-currents.md).
+Every figure below comes from the clean-clone CI run of 2026-12-26 on commit 7620d2b. "Extracted leaves" means that the column, the row decoder, the timer, the sleep footer and the VREF decoupling are Magic's extractions with capacitance, the logic is the stock flow's routed netlist and the kit's standard cells are their SPICE netlists. Mismatch rows give the worst sample of each corner. The sleep and idle currents and VVSS are taken from DC solutions with gmin at 1e-15 S, the idle current with the macro awake and held in reset with the clock stopped (runs/2026-12-26-small-currents.md).
 
 | Figure | Limit | tt | ss | ff | sf | fs | View |
 |---|---|---:|---:|---:|---:|---:|---|
 | Wrong bits over the proof | 0 | 0 | 0 | 0 | 0 | 0 | extracted leaves |
 | Wake to read, worst permitted release (ns) | at most 20 | 17.02 | 19.24 | 16.40 | 17.89 | 17.67 | extracted leaves |
 | Wake to read, release exactly t_WS before the edge (ns) |  | 7.02 | 9.03 | 6.32 | 7.81 | 7.67 | extracted leaves |
-| Read access, CLK to Q (ns) | at most 5 |  | 4.75 at -40 C, 4.51 at 100 C |  |  |  | extracted leaves |
-| Read margin, worst of 10 mismatch samples (mV) | at least 120 | 329 | 311 | 324 | 322 | 333 | extracted leaves |
+| Read access, CLK to Q (ns) | at most 5 |  | 4.74 at -40 C, 4.51 at 100 C |  |  |  | extracted leaves |
+| Read margin, worst of 10 mismatch samples (mV) | at least 120 | 329 | 305 | 328 | 323 | 333 | extracted leaves |
 | Read margin of the column alone, worst of 10 samples (mV) | at least 120 | 335 | 332 | 362 | 346 | 338 | extracted column |
-| Hold SNM, worst of 20 mismatch samples (mV) | at least 120 | 589 | 438 | 566 | 443 | 323 | schematic test cell, VVSS from the macro |
-| Sleep current (nA) | at most 8000 at ff | 0.83 | 0.17 | 82.9 | 15.5 | 46.5 | extracted leaves |
+| Hold SNM, worst of 20 mismatch samples (mV) | at least 120 | 608 | 439 | 596 | 458 | 325 | schematic test cell, VVSS from the macro |
+| Sleep current (nA) | at most 8000 at ff | 0.83 | 0.17 | 82.8 | 15.5 | 46.5 | extracted leaves |
 | Awake idle current, in reset, clock stopped (nA) |  | 1.62 | 0.34 | 164.5 | 38.5 | 77.7 | extracted leaves |
-| Sleep over idle current (%) | at most 25 (stretch) | 51.0 | 49.6 | 50.4 | 40.1 | 59.9 | extracted leaves |
+| Sleep over idle current (%) | at most 25 (stretch) | 50.9 | 49.5 | 50.4 | 40.1 | 59.9 | extracted leaves |
 | VVSS asleep (mV) |  | 280.5 | 336.7 | 378.7 | 261.2 | 478.0 | extracted leaves |
 | Active power, reads and writes at 100 MHz (mW) | at most 1 | 0.619 |  |  |  |  | extracted leaves |
 | VREF kick, sixteen sense amplifiers (mV) | at most 30 | 15.3 | 10.5 | 21.0 | 13.6 | 12.5 | schematic sense amplifiers, extracted decoupling |
-| Read-1 threshold, least RBL above VREF read as 1 (mV) |  | 78 | 70 | 92 | 77 | 65 | schematic sense amplifiers, extracted decoupling |
+| Read-1 threshold, least RBL above VREF read as 1 (mV) |  | 78 | 70 | 92 | 76 | 64 | schematic sense amplifiers, extracted decoupling |
 | Model read access (ns) |  | 3.00 | 4.70 | 2.34 | 3.68 | 3.61 | model |
-| Model against transistors, read access (%) | at most 15 | 0.42 | 0.97 | 0.27 | 0.54 | 0.77 | model, extracted leaves |
+| Model against transistors, read access (%) | at most 15 | 0.80 | 0.83 | 0.25 | 0.55 | 0.79 | model, extracted leaves |
 | Model wake to read, release t_WS before the edge (ns) |  | 7.00 | 8.70 | 6.34 | 7.68 | 7.61 | model |
 | Model sleep current (nA) |  | 0.81 | 0.18 | 82.8 | 15.5 | 46.5 | model |
 
@@ -110,7 +110,7 @@ The drawn bit column, on its side in two halves: the sense amplifier at the top 
 
 ![The drawn leaves](leaves_layout.png)
 
-The curves are written by benches/datasheet_plots.py (`make datasheet-plots`) from the run folders of the macro sign-off in the clean-clone CI run on 3e3f865, from the wake bench and from the sleep-by-block record; the layout pictures by layout/picture.py.
+The curves are written by benches/datasheet_plots.py (`make datasheet-plots`) from the run folders of the macro sign-off in the clean-clone CI run on 7620d2b, from the wake bench and from the sleep-by-block record; the layout pictures by layout/picture.py.
 
 ## Feedback and start-up
 
