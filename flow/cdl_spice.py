@@ -4,16 +4,23 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from syn.netlist_spice import Names, spice_name, wrap  # noqa: E402
-
 TOP = "smidge8t_ctrl"
+
+# the subcircuit's ports, in the order of the XCTRL line of blocks/smidge8t.spice
+PORT_ORDER = [
+    "CLK", "RST_N", "SLEEP", "RE", "WE",
+    *[f"A_{bit}" for bit in range(4)],
+    *[f"D_{bit}" for bit in range(16)],
+    "CLKD", "WAKE_DONE", "RWL_ACTIVE", "WWL_ACTIVE",
+    *[f"ADDR_{bit}" for bit in range(4)],
+    *[f"DIN_{bit}" for bit in range(16)],
+    "RDEN", "WREN", "PRE_N", "WPRE_N", "WEN", "FOOTER_ON", "READY", "CLKT",
+    "VDD", "VSS",
+]
+NAMES_PER_LINE = 10
 KIT_CDL = Path("sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl")
 SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
@@ -33,12 +40,36 @@ def joined_lines(text):
 
 
 def port_order():
-    """The fixed port order of the logic subcircuit, as syn/netlist_spice.py writes it."""
-    result = subprocess.run([sys.executable, str(ROOT / "syn" / "netlist_spice.py"), "--ports"],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not result.stdout.split():
-        raise NetlistError(f"syn/netlist_spice.py --ports failed: {result.stderr.strip()}")
-    return result.stdout.split()
+    return list(PORT_ORDER)
+
+
+# Nets
+
+def spice_name(bit_name):
+    match = re.fullmatch(r"(.*)\[(\d+)\]", bit_name)
+    if match:
+        bit_name = f"{match.group(1)}_{match.group(2)}"
+    return re.sub(r"[^A-Za-z0-9_]", "_", bit_name)
+
+
+class Names:
+    def __init__(self):
+        self.taken = set()
+
+    def claim(self, name):
+        candidate = name
+        suffix = 1
+        # ngspice folds case, so we compare names in lower case.
+        while candidate.lower() in self.taken:
+            suffix += 1
+            candidate = f"{name}_{suffix}"
+        self.taken.add(candidate.lower())
+        return candidate
+
+
+def wrap(words):
+    rows = [words[start:start + NAMES_PER_LINE] for start in range(0, len(words), NAMES_PER_LINE)]
+    return [" ".join(rows[0])] + ["+ " + " ".join(row) for row in rows[1:]]
 
 
 def kit_cells(text, source):

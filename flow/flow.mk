@@ -14,5 +14,5 @@ $(FLOW_CDL): $(LOGIC_NETLIST) $(FLOW_SOURCES)
 
 # The transistor benches simulate the routed logic, so this rule takes the place of the one
 # that types the unrouted Yosys netlist out.
-$(LOGIC_SPICE): $(FLOW_CDL) flow/cdl_spice.py syn/netlist_spice.py
+$(LOGIC_SPICE): $(FLOW_CDL) flow/cdl_spice.py
 	python3 flow/cdl_spice.py $(FLOW_CDL) -o $@

@@ -112,7 +112,7 @@ Synchronous inputs are set up before the rising edge. SLEEP's fall has a mandato
 | signoff/ | sign-off configurations of the macro and of each drawn leaf, the copies of the locked limits and the pending list |
 | doc/ | the datasheet and its curves, the design review table, the design notes and the column's layout picture |
 | runs/ | records of runs made outside CI, with their dates |
-| tests/ | Python tests; inputs written by the project are in tests/cases, the planted faults in tests/faults |
+| tests/ | Python tests; the planted faults are in tests/faults, and files taken from the flow's own output in tests/fixtures |
 
 ## CI time
 
