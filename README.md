@@ -118,7 +118,7 @@ Synchronous inputs are set up before the rising edge. SLEEP's fall has a mandato
 
 CI routes the logic with the stock OpenROAD flow on one core from its start (about 3.3 minutes) and builds the tables, sizes and layout beside it. The sign-offs of the drawn column and of the four leaves start as soon as the layout exists, three, two and one simulations at once, and the Python tests as soon as the routed logic exists. Then the macro is signed off with `signoff run -j 6`. At most six simulations run at once, because every whole-macro run holds about 3.3 GB. The flow bench of the macro's sign-off reads the reports of the build's flow run when the routed netlist and every flow file are the ones that run was made from, and routes again otherwise.
 
-The clean-clone `.ci/run` of 2026-12-26 on commit 7620d2b (8 cores, `../shared` beside the clone, empty HOME) passed in 48.8 minutes, over the 45 minutes that this stage allows and the 30 minutes that CI aims at. The build, tests and leaves took 4.7 minutes, the macro's benches 41.7 minutes and its three planted faults 80 s. The run on e39bb02, before the read was shortened, the flow bench read the build's run and the build was reordered, also took 48.8 minutes, and the first run with every leaf extracted, on 3e3f865, took 49.0 minutes. The macro's benches in the run on 7620d2b, with each run's time taken from its own run folder while six ran at once:
+The clean-clone `.ci/run` of 2026-12-26 on commit 7620d2b (8 cores, `../shared` beside the clone, empty HOME) passed in 48.8 minutes, over the 45 minutes that this stage allows and the 30 minutes that CI aims at. The build, tests and leaves took 4.7 minutes, the macro's benches 41.7 minutes and its three planted faults 80 s. The run on e39bb02, before the read was shortened, the flow bench read the build's run and the build was reordered, also took 48.8 minutes, and the first run with every leaf extracted, on 3e3f865, took 49.0 minutes. A later run on 490ae07, which removes an unused netlist script and changes docs, gave every figure the same and took 52.1 minutes, with every run 10 to 15 % slower than on 7620d2b, so this machine's speed moves the total by several minutes. The macro's benches in the run on 7620d2b, with each run's time taken from its own run folder while six ran at once:
 
 | Bench | Runs | Minutes in all | One run |
 |---|---:|---:|---|

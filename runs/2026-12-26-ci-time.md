@@ -112,3 +112,10 @@ About 247 CPU minutes in six slots is at least 41.2 minutes, and the build, test
 take 4.7 minutes before them. With the proof's pattern, the mismatch samples and the corners
 fixed, and the expansion of the kit's devices out of reach, 45 minutes is not met on this
 machine, and the miss stands in signoff/pending.
+
+## A rerun on 490ae07
+
+The clean-clone `.ci/run` on 490ae07, which removes the unused Yosys-to-SPICE script and changes
+only docs and a plot's window besides, passed in 52.1 minutes (3127 s), with values.csv equal to
+the run on 7620d2b line for line. Every run was slower: the proof 1367 to 1662 s, the read 63 to
+97 s and the hold 30 to 56 s, 272 CPU minutes in all against 247.
