@@ -76,7 +76,7 @@ check:
 	$(MAKE) tables sizes netlists benches layout || exit 1; \
 	git diff --exit-code -- blocks benches || exit 1; \
 	test -z "$$(git status --porcelain -- blocks benches)" || exit 1; \
-	(for leaf in row_decoder sleep_footer vref_decap; do signoff run -j 1 signoff/$$leaf.toml > build/signoff-$$leaf.log 2>&1; done) & leaves=$$!; \
+	(for leaf in $(filter-out timer,$(LEAF_CONFIGS)); do signoff run -j 1 signoff/$$leaf.toml > build/signoff-$$leaf.log 2>&1; done) & leaves=$$!; \
 	signoff run -j 2 signoff/timer.toml > build/signoff-timer.log 2>&1 & timer=$$!; \
 	signoff run -j 3 signoff/column.toml > build/signoff-column.log 2>&1 & column=$$!; \
 	wait $$logic || exit 1; \
