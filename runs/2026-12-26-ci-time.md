@@ -119,3 +119,10 @@ The clean-clone `.ci/run` on 490ae07, which removes the unused Yosys-to-SPICE sc
 only docs and a plot's window besides, passed in 52.1 minutes (3127 s), with values.csv equal to
 the run on 7620d2b line for line. Every run was slower: the proof 1367 to 1662 s, the read 63 to
 97 s and the hold 30 to 56 s, 272 CPU minutes in all against 247.
+
+## A rerun on 081c534
+
+The clean-clone `.ci/run` on 081c534, which changes only how the check target names its leaves,
+passed in 56.5 minutes (3391 s), with values.csv equal to the run on 7620d2b line for line. The
+runs were slower again: the proof 1451 to 1842 s, the read 72 to 97 s and the hold 30 to 59 s,
+295 CPU minutes in all.
