@@ -251,3 +251,21 @@ The plan to draw the rest of the macro was reviewed before any leaf was drawn. D
      - low
      - The upper sixteen words of the 32-word bank will hold ~(1 << (k - 16)).
      - The 32-word bank's proof, when it is built.
+
+Findings of the datasheet review
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The datasheet left out three conditions: CLK stopped in sleep, Q's load, and the active power's view.
+     - medium
+     - Each condition is stated beside its rows.
+     - The sleep, read and power benches, which run under them.

@@ -49,8 +49,8 @@ The bit column below lies on its side in two halves, the sense amplifier at the 
 | column_read_margin, the column alone, 10 samples | at least 120 mV | 335 mV | tt, sample 6 | extracted column | met |
 | column_read_margin_corners (own row), 10 samples a corner | at least 120 mV | 332 mV | ss, sample 7 | extracted column | met |
 | hold_margin, 20 mismatch samples a corner | at least 120 mV | 307 mV | fs, sample 9 | schematic test cell, VVSS from the macro with extracted leaves | met |
-| sleep_current | at most 8 uA | 0.083 uA | ff | extracted leaves, gmin 1e-15 S | met |
-| active_power | at most 1 mW | 0.625 mW | tt | extracted leaves | met |
+| sleep_current, CLK stopped low (the datasheet's How it works) | at most 8 uA | 0.083 uA | ff | extracted leaves, gmin 1e-15 S | met |
+| active_power | at most 1 mW | 0.625 mW | tt | extracted leaves, standard cells as plain netlists and no logic wiring; the whole extracted macro, with both, draws more | met |
 | vref_kick (own row), sixteen sense amplifiers | at most 30 mV | 21.0 mV | ff | schematic sense amplifiers, extracted decoupling | met |
 | model_access, model against transistors | within 15 % | 1.31 % | sf | model, extracted leaves | met |
 | decoder rwl_rise (own row), RDEN to RWL at 90 % | at most 0.6 ns | 0.552 ns | ss | extracted decoder | met |
@@ -69,7 +69,7 @@ The figures are from the clean-clone `.ci/run` of 2026-12-26 on commit 65db516, 
 
 The read on the whole extraction is 0.54 ns slower than on the extracted leaves, because the logic's own wiring slows CLK to sense enable (doc/design_notes.rst). It first missed 5 ns, and the sense-enable chain was cut from six inverters to two, which the timer's sizing rule allows at every corner. CLKD, which replicates the address registers' clock-to-output and the predecode, lags CLK by 1.29 ns at ss with the clock root included. flow/constraint.sdc is simulated on the drawn timer and decoder, and the timer's own row holds it within 1.5 %. The flow's setup slack is 0.000 ns because the wake latch borrows time from the clock's low phase when WAKE_DONE arrives late. The borrow has 0.11 ns to spare at ss, and the next worst path, from the wake latch to the read clock gate, has 0.038 ns.
 
-The sleep and idle currents are taken from DC solutions with the clock stopped, with ngspice's gmin lowered to 1e-15 S, so that they are the devices' leakage (runs/2026-12-26-small-currents.md). The sleep current at ff is 83 nA and VVSS sleeps at 261 to 478 mV over the corners. The sleep ratio misses the 25 % stretch row at every corner, because the logic, the timer and the decoder are not footed. The proof also prints `wake_run2_ns`, the wake-to-read of a release exactly t_WS before the serving edge. The release sweep (runs/2026-12-26-release-sweep.md, commit 4edb78d) moved SLEEP's fall over one clock period in 0.5 ns steps at ss, fs and sf with no wrong bit. The crossings of the ranges (runs/2026-12-26-crossings.md, commit bd28bbb) found no miss, with the read access at 4.76 ns at ss, -40 C with low passives and the hold margin at 427 mV at fs, -40 C. Both were run before the leaves were assembled. The sleep current by block (runs/2026-12-26-sleep-by-block.md) and the wake trace's integration method (runs/2026-12-26-wake-method.md) are recorded too.
+The sleep and idle currents are taken from DC solutions with the clock stopped, with ngspice's gmin lowered to 1e-15 S, so that they are the devices' leakage (runs/2026-12-26-small-currents.md). The sleep current at ff is 83 nA, and VVSS sleeps at 261 to 478 mV over the corners. The row holds only with CLK stopped low in sleep (the datasheet's How it works). The sleep ratio misses the 25 % stretch row at every corner, because the logic, the timer and the decoder are not footed. The proof also prints `wake_run2_ns`, the wake-to-read of a release exactly t_WS before the serving edge. The release sweep (runs/2026-12-26-release-sweep.md, commit 4edb78d) moved SLEEP's fall over one clock period in 0.5 ns steps at ss, fs and sf with no wrong bit. The crossings of the ranges (runs/2026-12-26-crossings.md, commit bd28bbb) found no miss, with the read access at 4.76 ns at ss, -40 C with low passives and the hold margin at 427 mV at fs, -40 C. Both were run before the leaves were assembled. The sleep current by block (runs/2026-12-26-sleep-by-block.md) and the wake trace's integration method (runs/2026-12-26-wake-method.md) are recorded too.
 
 ## Getting started
 
@@ -87,13 +87,13 @@ The tests and the sign-off, the command that .ci/run calls after it has installe
 
 | Pin | Direction | Description |
 |---|---|---|
-| CLK | input | clock, 100 MHz, rising edge active |
+| CLK | input | clock, 100 MHz, rising edge active; stopped low in sleep, which the sleep current requires (the datasheet's How it works) |
 | RST_N | input | asynchronous reset of the logic, active low; the macro resets into sleep and clears its address and data registers. It must not fall while a wordline is open (from the edge of an access until about 2 ns after CLK falls), or the cleared address can write zeros into word 0 |
 | SLEEP | input | retention request, sampled at the rising edge; its fall turns the footer on at once |
 | RE, WE | input | read and write enables, one access a cycle; both high performs no access |
 | A[3:0] | input | word address |
 | D[15:0] | input | write data |
-| Q[15:0] | output | read data, held until the next read |
+| Q[15:0] | output | read data, held until the next read. The read access figures are for one flip-flop's D input and 10 fF on each Q. A heavier load slows the read, and with 50 fF on each Q the read at ss, 1.62 V, -40 C fails 5 ns. |
 | READY | output | high while the macro is awake; it rises at the edge that serves the first access after wake |
 | VREF | analog input | sense reference, VDD - 250 mV nominal, through its source impedance |
 | VDD, VSS | supply | 1.62 to 1.98 V, one supply for array, periphery and logic |

@@ -8,7 +8,7 @@ The logic (smidge8t_ctrl, kit standard cells) registers A and D at the rising ed
 
 A read turns the read-bitline precharge off, raises RWL, and a cell whose QB is high discharges its read bitline (RBL). The timer fires the sense enable (SE) from a dummy wordline loaded like a real one, so SE tracks the wordline across corners. Each column's StrongARM latch compares RBL with VREF, an NAND SR latch holds the result and a buffer drives Q. Q holds its value until the next read. A write pulls WBL or WBLB low from the registered D while WEN is high, raises WWL and flips the cell. The precharges return only after the dummy wordline has fallen, so no precharge fights an open cell.
 
-Sleep is entered at a rising edge that samples SLEEP high. The wake latch closes low, AWAKE and READY fall, no wordline opens, and the footer turns off. VVSS then rises until the array's leakage equals the clamp's current. The wordline drivers stay on VDD and VSS, so every wordline is held at VSS, below VVSS.
+Sleep is entered at a rising edge that samples SLEEP high. The wake latch closes low, AWAKE and READY fall, no wordline opens, and the footer turns off. VVSS then rises until the array's leakage equals the clamp's current. The wordline drivers stay on VDD and VSS, so every wordline is held at VSS, below VVSS. CLK is stopped low from the edge that enters sleep until the wake, and the sleep current holds only then. With CLK running at 100 MHz in sleep, the logic and the timer keep switching, and the sleep current fails the specification's 8 uA at ff.
 
 Wake starts without a clock. FOOTER_ON is the OR of AWAKE and SLEEP low, so the fall of SLEEP turns the footer on at once and VVSS discharges. The timer raises WAKE_DONE once the footer, VVSS and the precharges have had time to settle. The wake latch samples SLEEP low and WAKE_DONE high at a rising edge, AWAKE copies it after the edge, and the clock gates follow the same sample, so that edge already serves an access, with READY rising at it. RST_N clears AWAKE, so the macro resets into sleep.
 
@@ -16,13 +16,13 @@ Wake starts without a clock. FOOTER_ON is the OR of AWAKE and SLEEP low, so the 
 
 | Pin | Direction | Description |
 |---|---|---|
-| CLK | input | clock, 100 MHz, rising edge active |
+| CLK | input | clock, 100 MHz, rising edge active; stopped low in sleep, which the sleep current requires (How it works) |
 | RST_N | input | asynchronous reset of the logic, active low; the macro resets into sleep and clears its address and data registers. It must not fall while a wordline is open (from the edge of an access until about 2 ns after CLK falls), or the cleared address can write zeros into word 0 |
 | SLEEP | input | retention request, sampled at the rising edge; its fall turns the footer on at once |
 | RE, WE | input | read and write enables, one access a cycle; both high performs no access |
 | A[3:0] | input | word address |
 | D[15:0] | input | write data |
-| Q[15:0] | output | read data, held until the next read |
+| Q[15:0] | output | read data, held until the next read. The read access figures are for one flip-flop's D input and 10 fF on each Q. A heavier load slows the read, and with 50 fF on each Q the read at ss, 1.62 V, -40 C fails 5 ns. |
 | READY | output | high while the macro is awake; it rises at the edge that serves the first access after wake |
 | VREF | analog input | sense reference, VDD - 250 mV nominal, through its source impedance (1 kOhm in the benches) |
 | VDD, VSS | supply | 1.62 to 1.98 V, one supply for array, periphery and logic |
@@ -38,6 +38,8 @@ Wake starts without a clock. FOOTER_ON is the OR of AWAKE and SLEEP low, so the 
 | Read access on the whole extracted macro | 4.88 ns at -40 C | ss, 1.62 V, logic and wiring extracted |
 | Wake to read, release exactly t_WS before the edge | 6.12 to 8.38 ns | over the five corners |
 | Wake to read, worst permitted release | 16.12 to 18.40 ns | over the five corners, at most 20 ns |
+
+The read access figures are for one flip-flop's D input and 10 fF on each Q. A heavier load slows the read, and with 50 fF on each Q the read at ss, 1.62 V, -40 C fails 5 ns.
 
 The access and wake figures are from the clean-clone CI run on 65db516 (every drawn leaf extracted, and the whole macro for its own read row). A release just too late for an edge waits one clock period more, so the worst permitted wake-to-read is one period plus t_WS plus the read access. The release sweep (runs/2026-12-26-release-sweep.md, commit 4edb78d, before the leaves were drawn) moved SLEEP's fall over one period in 0.5 ns steps at ss, fs and sf and found every fall at least t_WS before an edge served at that edge, every later fall served at the next edge or the first, and no wrong bit.
 
@@ -55,11 +57,11 @@ Every figure below comes from the clean-clone CI run of 2026-12-26 on commit 65d
 | Read margin, worst of 10 mismatch samples (mV) | at least 120 | 329 | 304 | 329 | 325 | 316 | extracted leaves |
 | Read margin of the column alone, worst of 10 samples (mV) | at least 120 | 335 | 332 | 362 | 346 | 338 | extracted column |
 | Hold SNM, worst of 20 mismatch samples (mV) | at least 120 | 611 | 425 | 587 | 461 | 307 | schematic test cell, VVSS from the macro |
-| Sleep current (nA) | at most 8000 at ff | 0.82 | 0.16 | 82.9 | 15.5 | 46.5 | extracted leaves |
+| Sleep current, CLK stopped low as How it works requires (nA) | at most 8000 at ff | 0.82 | 0.16 | 82.9 | 15.5 | 46.5 | extracted leaves |
 | Awake idle current, in reset, clock stopped (nA) |  | 1.62 | 0.34 | 165.0 | 38.5 | 77.8 | extracted leaves |
 | Sleep over idle current (%) | at most 25 (stretch) | 50.6 | 47.7 | 50.2 | 40.3 | 59.7 | extracted leaves |
 | VVSS asleep (mV) |  | 280.5 | 336.7 | 378.7 | 261.2 | 478.0 | extracted leaves |
-| Active power, reads and writes at 100 MHz (mW) | at most 1 | 0.625 |  |  |  |  | extracted leaves |
+| Active power, reads and writes at 100 MHz (mW) | at most 1 | 0.625 |  |  |  |  | extracted leaves, standard cells as plain netlists and no logic wiring; the whole extracted macro, with both, draws more |
 | VREF kick, sixteen sense amplifiers (mV) | at most 30 | 15.3 | 10.5 | 21.0 | 13.6 | 12.5 | schematic sense amplifiers, extracted decoupling |
 | Read-1 threshold, least RBL above VREF read as 1 (mV) |  | 78 | 70 | 92 | 76 | 64 | schematic sense amplifiers, extracted decoupling |
 | Model read access (ns) |  | 2.70 | 4.30 | 2.13 | 3.33 | 3.29 | model |
