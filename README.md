@@ -69,7 +69,7 @@ The figures are from the clean-clone `.ci/run` of 2026-12-26 on commit 65db516, 
 
 The read on the whole extraction is 0.54 ns slower than on the extracted leaves, because the logic's own wiring slows CLK to sense enable (doc/design_notes.rst). It first missed 5 ns, and the sense-enable chain was cut from six inverters to two, which the timer's sizing rule allows at every corner. CLKD, which replicates the address registers' clock-to-output and the predecode, lags CLK by 1.29 ns at ss with the clock root included. flow/constraint.sdc is simulated on the drawn timer and decoder, and the timer's own row holds it within 1.5 %. The flow's setup slack is 0.000 ns because the wake latch borrows time from the clock's low phase when WAKE_DONE arrives late. The borrow has 0.11 ns to spare at ss, and the next worst path, from the wake latch to the read clock gate, has 0.038 ns.
 
-The sleep and idle currents are taken from DC solutions with the clock stopped, with ngspice's gmin lowered to 1e-15 S, so that they are the devices' leakage (runs/2026-12-26-small-currents.md). The sleep current at ff is 83 nA, and VVSS sleeps at 261 to 478 mV over the corners. The row holds only with CLK stopped low in sleep (the datasheet's How it works). The sleep ratio misses the 25 % stretch row at every corner, because the logic, the timer and the decoder are not footed. The proof also prints `wake_run2_ns`, the wake-to-read of a release exactly t_WS before the serving edge. The release sweep (runs/2026-12-26-release-sweep.md, commit 4edb78d) moved SLEEP's fall over one clock period in 0.5 ns steps at ss, fs and sf with no wrong bit. The crossings of the ranges (runs/2026-12-26-crossings.md, commit bd28bbb) found no miss, with the read access at 4.76 ns at ss, -40 C with low passives and the hold margin at 427 mV at fs, -40 C. Both were run before the leaves were assembled. The sleep current by block (runs/2026-12-26-sleep-by-block.md) and the wake trace's integration method (runs/2026-12-26-wake-method.md) are recorded too.
+The sleep and idle currents are taken from DC solutions with the clock stopped, with ngspice's gmin lowered to 1e-15 S, so that they are the devices' leakage (runs/2026-12-26-small-currents.md). The sleep current at ff is 83 nA, and VVSS sleeps at 261 to 478 mV over the corners. The sleep current row holds only with CLK stopped low in sleep (the datasheet's How it works). The sleep ratio misses the 25 % stretch row at every corner, because the logic, the timer and the decoder are not footed. The proof also prints `wake_run2_ns`, the wake-to-read of a release exactly t_WS before the serving edge. The release sweep (runs/2026-12-26-release-sweep.md, commit 4edb78d) moved SLEEP's fall over one clock period in 0.5 ns steps at ss, fs and sf with no wrong bit. The crossings of the ranges (runs/2026-12-26-crossings.md, commit bd28bbb) found no miss, with the read access at 4.76 ns at ss, -40 C with low passives and the hold margin at 427 mV at fs, -40 C. Both were run before the leaves were assembled. The sleep current by block (runs/2026-12-26-sleep-by-block.md) and the wake trace's integration method (runs/2026-12-26-wake-method.md) are recorded too.
 
 ## Getting started
 
